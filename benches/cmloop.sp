@@ -1,7 +1,6 @@
 Thovra common-mode loop gain by Tian's method, probe between the CMFB output and vgp
 .include ../ip/bias.spice
-.include ../ip/transconductor.spice
-.include ../ip/load.spice
+.include ../ip/core.spice
 .include ../ip/cmfb.spice
 .include ../ip/output_stage.spice
 .include limiting_amp.spice
@@ -27,16 +26,15 @@ vg2 g2 0 dc 0
 vg3 g3 0 dc 0
 
 * BLOCKS
-* wired as in the top level and the core, with vgc the CMFB output
-xbias iref vbn vbo vcas vcmref vdd 0 bias
-xgm inp inn xp xn g0 g1 g2 g3 vbn vcas vdd 0 transconductor
-xload xp xn tap vgp vdd 0 load
+* wired as in the top level, with vgc the CMFB output
+xbias iref inp inn vbn vbk vbo vcas vcmref vdd 0 bias
+xcore inp inn xp xn tap vgp g0 g1 g2 g3 vbn vbk vcas vdd 0 core
 xcmfb tap vcmref vgc vbn vdd 0 cmfb
 xout xp xn outp outn vbo vdd 0 output_stage
 
 * LOOP PROBE
 * vprobe closes the loop at DC and carries the voltage injection. iprobe injects
-* current on the CMFB side. Cc stays in xload, on the vgp side of the break.
+* current on the CMFB side. Cc stays in the core, on the vgp side of the break.
 vprobe vgp vgc dc 0 ac 0
 iprobe 0 vgc dc 0 ac 0
 

@@ -1,5 +1,5 @@
 * Thovra bias
-.subckt bias iref vbn vbo vcas vcmref vdd vss
+.subckt bias iref inp inn vbn vbk vbo vcas vcmref vdd vss
 
 * REFERENCE DIODE
 * 50 uA into four 12 um fingers; every tail and keeper is a multiple of this finger
@@ -40,6 +40,11 @@ xc4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 * 50 uA into one 12 um finger; the output tail is twenty of them
 xm9 vbo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.64 pd=26.32 ps=33.48
 xm10 vbo vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* KEEPER BIAS
+* 50 uA into a 8/2 diode; the 24/2 keepers run at three times this in strong inversion
+xm14 vbk vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.64 pd=26.32 ps=33.48
+xm15 vbk vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * COMMON-MODE REFERENCE
 * nine equal units, five of them below the tap: vcmref is 5/9 of vdd, 1.0 V at 1.8 V

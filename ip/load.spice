@@ -16,8 +16,4 @@ xm2 xn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=55.1 pd=
 xc1 xp vgp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xc2 xn vgp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* WIRE ESTIMATES
-* estimates until the core is drawn
-cw1 vgp vss 20f
-cw2 tap vss 5f
 .ends load

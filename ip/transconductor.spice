@@ -1,6 +1,6 @@
 * Thovra fifteen-segment transconductor
 .include segment.spice
-.subckt transconductor inp inn xp xn g0 g1 g2 g3 vbn vcas vdd vss
+.subckt transconductor inp inn xp xn g0 g1 g2 g3 vbn vbk vcas vdd vss
 
 * SEGMENTS
 * g0 enables one segment, g1 two, g2 four, g3 eight
@@ -21,16 +21,11 @@ xs14 inp inn xp xn g3 vbn vcas vdd vss segment
 xs15 inp inn xp xn g3 vbn vcas vdd vss segment
 
 * KEEPERS
-* 150 uA a side in every code, so the pfet sources keep transconductance in mute
+* 150 uA a side in every code, so the pfet sources keep transconductance in mute.
+* 24/2 in strong inversion keeps their drain noise well under that of a weak-inversion sink.
 xm1 xp vcas kp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2 kp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=12 ad=20.88 as=24.36 pd=147.5 ps=172.1
+xm2 kp vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
 xm3 xn vcas kn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm4 kn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.5 nf=12 ad=20.88 as=24.36 pd=147.5 ps=172.1
+xm4 kn vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
 
-* WIRE ESTIMATES
-* estimates until the core is drawn: the row of fifteen segments on xp and xn
-cw1 xp vss 40f
-cw2 xn vss 40f
-cw3 inp vss 60f
-cw4 inn vss 60f
 .ends transconductor
