@@ -2,13 +2,15 @@ Thovra gain, gain range and bandwidth
 .include ../ip/thovra.spice
 .include limiting_amp.spice
 
+.param vcm=0.9
+
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vla vla 0 {vdd}
 iref vdd iref 50u
 
 * DIFFERENTIAL SOURCE, 50 OHM A SIDE
-vcm cm 0 0.9
+vcm cm 0 {vcm}
 vin vin 0 dc 0 ac 1
 ep sp cm vin 0 0.5
 en sn cm vin 0 -0.5

@@ -17,12 +17,28 @@ CODES = tuple(range(16))
 INPUT_CM = 0.9
 GROUND = "0"
 
-# JUDGED DEVICES BY CELL AND INSTANCE
+# LOCKED FIGURE: TAILS AND STEERING DEVICES
 ROLES = {("segment", "xm3"): "tail", ("output_stage", "xm3"): "tail", ("cmfb", "xm3"): "tail",
          ("segment", "xm4"): "on", ("segment", "xm5"): "on",
          ("segment", "xm6"): "off", ("segment", "xm7"): "off",
          ("transconductor", "xm2"): "keeper", ("transconductor", "xm4"): "keeper",
          ("cmfb", "xm9"): "cmfb"}
+LOCKED_ROLES = ("tail", "on", "off", "keeper")
+ROLE_COUNTS = {"tail": 17, "on": 30, "off": 30, "keeper": 2, "cmfb": 1}
+
+# DEVICES THAT NEED NOT BE SATURATED
+# Every other transistor counts in the signal-path figure.
+EXEMPT = {("bias", "xm11"): "start-up trickle, a switch",
+          ("bias", "xm12"): "start-up pull-down, off in operation",
+          ("bias", "xm13"): "start-up release switch, in triode by design",
+          ("steer_driver", "xm1"): "gate inverter, a switch",
+          ("steer_driver", "xm2"): "gate inverter, a switch",
+          ("steer_driver", "xm3"): "gate inverter, a switch",
+          ("steer_driver", "xm4"): "gate inverter, a switch"}
+
+# TAIL CURRENT TARGETS, AMPERES
+TARGETS = {("segment", "xm3"): 250e-6, ("cmfb", "xm3"): 12.5e-6, ("output_stage", "xm3"): 1e-3,
+           ("transconductor", "xm2"): 150e-6, ("transconductor", "xm4"): 150e-6}
 
 # BENCH NETS ON THE THOVRA PINS
 DUT_CONNECTIONS = {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
@@ -52,11 +68,12 @@ class Cell:
 @dataclass
 class Device:
     path: str          # hierarchical instance name, xdut.xcore.xgm.xs1.xm3
-    role: str          # tail, keeper, on, off or cmfb
+    role: str          # tail, keeper, on, off, cmfb, or signal for any other judged device
     model: str
     params: dict
     terminals: dict    # d g s b to bench-level net names
     enable: str = ""   # bench-level net of the segment's enable pin
+    target: float = 0.0  # tail current target in amperes, zero where none
 
 
 @dataclass
@@ -67,6 +84,7 @@ class Point:
     vgs: float
     vbs: float
     vdsat: float = 0.0
+    current: float = 0.0
     probed: float = 0.0
 
     @property
@@ -77,12 +95,16 @@ class Point:
     def margin(self):
         return self.sign * self.vds - abs(self.vdsat)
 
+    @property
+    def error_pct(self):
+        return 100 * (abs(self.current) / self.device.target - 1)
+
 
 # NETLIST PARSING
 def logical_lines(text):
     lines = []
     for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
+        line = re.split(r";|\s\$", raw)[0].rstrip()
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
@@ -163,6 +185,7 @@ def select_devices(cells):
     nets = {port: DUT_CONNECTIONS[port] for port in top.ports}
     devices = []
     enables = {}
+    seen = set()
     for path, cell, inst, mapped in walk(cells, TOP, DUT, nets):
         if inst.target == "segment":
             ports = dict(zip(cells["segment"].ports, mapped))
@@ -171,13 +194,18 @@ def select_devices(cells):
             continue
         if len(mapped) != 4:
             raise HeadroomError(f"{path}.{inst.name}: a transistor needs four nodes")
-        role = ROLES.get((cell.name, inst.name))
-        if role:
-            devices.append(Device(f"{path}.{inst.name}", role, inst.target, dict(inst.params),
-                                  dict(zip("dgsb", mapped)), enables.get(path, "")))
-    counts = {role: sum(d.role == role for d in devices) for role in ("tail", "on", "off", "keeper", "cmfb")}
-    if counts != {"tail": 17, "on": 30, "off": 30, "keeper": 2, "cmfb": 1}:
+        key = (cell.name, inst.name)
+        seen.add(key)
+        if key in EXEMPT:
+            continue
+        devices.append(Device(f"{path}.{inst.name}", ROLES.get(key, "signal"), inst.target, dict(inst.params),
+                              dict(zip("dgsb", mapped)), enables.get(path, ""), TARGETS.get(key, 0.0)))
+    counts = {role: sum(d.role == role for d in devices) for role in ROLE_COUNTS}
+    if counts != ROLE_COUNTS:
         raise HeadroomError(f"unexpected device set in the schematic: {counts}")
+    missing = sorted(set(EXEMPT) - seen) + sorted(set(TARGETS) - seen)
+    if missing:
+        raise HeadroomError("no such devices in the schematic: " + ", ".join(f"{c} {i}" for c, i in missing))
     return devices
 
 
@@ -257,7 +285,8 @@ def read_raw(path):
         raise HeadroomError(f"{path}: {len(values)} values for {count} variables")
     table = {}
     for name, value in zip(names, values):
-        if name.startswith("v(") and name.endswith(")"):
+        # ngspice files device currents as i(@m...[id]), and a node voltage as v(node)
+        if (name.startswith("v(") or name.startswith("i(@")) and name.endswith(")"):
             name = name[2:-1]
         table[name] = value
     return table
@@ -290,7 +319,7 @@ def circuit_text(blocks, netlist):
     return "\n".join(out) + f"\n.include {Path(netlist).resolve()}\n"
 
 
-def circuit_deck(header, netlist, blocks, codes, vdd, probes=()):
+def circuit_deck(header, netlist, blocks, codes, vdd, probes=(), input_cm=INPUT_CM):
     lines = [
         "* headroom: whole circuit at each pin code",
         f".include {Path(header).resolve()}",
@@ -298,8 +327,8 @@ def circuit_deck(header, netlist, blocks, codes, vdd, probes=()):
         f".include {STAND_IN}",
         "vdd vdd 0 {vdd}",
         "iref vdd iref 50u",
-        f"vinp sinp 0 dc {INPUT_CM} pulse({INPUT_CM} {INPUT_CM + 0.01} 1n 100p 100p 5n 10n)",
-        f"vinn sinn 0 dc {INPUT_CM} pulse({INPUT_CM} {INPUT_CM - 0.01} 1n 100p 100p 5n 10n)",
+        f"vinp sinp 0 dc {input_cm}",
+        f"vinn sinn 0 dc {input_cm}",
         "rinp sinp inp 50",
         "rinn sinn inn 50",
     ]
@@ -320,10 +349,10 @@ def circuit_deck(header, netlist, blocks, codes, vdd, probes=()):
     return "\n".join(lines) + "\n"
 
 
-def operating_points(header, netlist, blocks, codes, workdir, probes=()):
+def operating_points(header, netlist, blocks, codes, workdir, probes=(), input_cm=INPUT_CM):
     vdd = header_vdd(header)
     deck = workdir / "circuit.sp"
-    deck.write_text(circuit_deck(header, netlist, blocks, codes, vdd, probes))
+    deck.write_text(circuit_deck(header, netlist, blocks, codes, vdd, probes, input_cm))
     for code in codes:
         (workdir / f"code{code:02d}.raw").unlink(missing_ok=True)
     run_ngspice(deck, workdir / "circuit.log")
@@ -331,8 +360,8 @@ def operating_points(header, netlist, blocks, codes, workdir, probes=()):
 
 
 # ONE-DEVICE DECKS
-def probe_name(instance, model):
-    return f"@m.{instance}.m{model}[vdsat]"
+def probe_name(instance, model, quantity="vdsat"):
+    return f"@m.{instance}.m{model}[{quantity}]"
 
 
 def device_deck(header, points):
@@ -346,7 +375,7 @@ def device_deck(header, points):
             f"vb{index} b{index} 0 dc {point.vbs:.9e}",
             f"x{index} d{index} g{index} 0 b{index} {point.device.model} {params}",
         ]
-        saves.append(probe_name(f"x{index}", point.device.model))
+        saves += [probe_name(f"x{index}", point.device.model, quantity) for quantity in ("vdsat", "id")]
     for start in range(0, len(saves), 20):
         lines.append(".save " + " ".join(saves[start:start + 20]))
     lines += [".control", "set num_threads=1", "set filetype=ascii",
@@ -361,10 +390,13 @@ def evaluate_vdsat(header, points, workdir):
     run_ngspice(deck, workdir / "devices.log")
     table = read_raw(workdir / "devices.raw")
     for index, point in enumerate(points, 1):
-        name = probe_name(f"x{index}", point.device.model).lower()
-        if name not in table:
-            raise HeadroomError(f"devices.raw: {name} missing")
-        point.vdsat = table[name]
+        values = []
+        for quantity in ("vdsat", "id"):
+            name = probe_name(f"x{index}", point.device.model, quantity).lower()
+            if name not in table:
+                raise HeadroomError(f"devices.raw: {name} missing")
+            values.append(table[name])
+        point.vdsat, point.current = values
     return points
 
 
@@ -391,7 +423,7 @@ def describe(point):
             f"vdsat {abs(point.vdsat) * 1e3:.1f} mV, vgs {point.vgs * 1e3:.1f} mV")
 
 
-def measure(header, netlist, workdir, blocks=BLOCKS, schematic=(), codes=CODES, probe=False):
+def measure(header, netlist, workdir, blocks=BLOCKS, schematic=(), codes=CODES, probe=False, input_cm=INPUT_CM):
     for path in (header, netlist):
         if not Path(path).is_file():
             raise HeadroomError(f"{path}: file not found")
@@ -399,7 +431,7 @@ def measure(header, netlist, workdir, blocks=BLOCKS, schematic=(), codes=CODES, 
     workdir.mkdir(parents=True, exist_ok=True)
     devices = select_devices(load_schematic(blocks, schematic))
     probes = [probe_name(d.path, d.model) for d in devices] if probe else ()
-    vdd, volts = operating_points(header, netlist, blocks, codes, workdir, probes)
+    vdd, volts = operating_points(header, netlist, blocks, codes, workdir, probes, input_cm)
     points = evaluate_vdsat(header, bias_points(devices, volts, vdd), workdir)
     if probe:
         for point in points:
@@ -410,16 +442,30 @@ def measure(header, netlist, workdir, blocks=BLOCKS, schematic=(), codes=CODES, 
     return points
 
 
+def largest_error(points):
+    sources = [p for p in points if p.device.target]
+    if not sources:
+        raise HeadroomError("no tail current to judge")
+    return max(sources, key=lambda p: (abs(p.error_pct), p.code, p.device.path))
+
+
 def report(points, probe=False):
-    judged = [p for p in points if p.device.role != "cmfb"]
+    judged = [p for p in points if p.device.role in LOCKED_ROLES]
     sink = [p for p in points if p.device.role == "cmfb"]
     low = worst(judged)
     low_sink = worst(sink)
+    low_signal = worst(points)
+    off_target = largest_error(points)
     lines = [f"margin_min_mv = {low.margin * 1e3:.2f}",
              f"worst device {describe(low)}",
              f"cmfb_margin_mv = {low_sink.margin * 1e3:.2f}",
-             f"cmfb sink {describe(low_sink)}"]
-    for role in ("tail", "keeper", "on", "off"):
+             f"cmfb sink {describe(low_sink)}",
+             f"signal_margin_min_mv = {low_signal.margin * 1e3:.2f}",
+             f"worst of every judged device {describe(low_signal)}",
+             f"tail_error_pct = {abs(off_target.error_pct):.3f}",
+             f"furthest tail {off_target.device.path} at code {off_target.code}: "
+             f"{abs(off_target.current) * 1e6:.2f} uA against {off_target.device.target * 1e6:.2f} uA"]
+    for role in ("tail", "keeper", "on", "off", "signal"):
         group = [p for p in points if p.device.role == role]
         if group:
             lines.append(f"least in {role} devices {describe(worst(group))}")
@@ -433,7 +479,7 @@ def report(points, probe=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="saturation margin of the tails and conducting cascodes")
+    parser = argparse.ArgumentParser(description="saturation margins and tail currents at every pin code")
     parser.add_argument("--blocks", default=str(BLOCKS), help="folder of the block schematics")
     parser.add_argument("--probe", action="store_true",
                         help="also read @m[vdsat] in the whole-circuit run (schematic netlists only)")
@@ -442,8 +488,12 @@ def main(argv=None):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
         if missing:
             raise HeadroomError("not set: " + " ".join(missing))
+        try:
+            input_cm = float(os.environ.get("SIGNOFF_VCM", INPUT_CM))
+        except ValueError:
+            raise HeadroomError(f"SIGNOFF_VCM is not a number: {os.environ['SIGNOFF_VCM']}") from None
         points = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                         os.environ["SIGNOFF_DIR"], blocks=args.blocks, probe=args.probe)
+                         os.environ["SIGNOFF_DIR"], blocks=args.blocks, probe=args.probe, input_cm=input_cm)
         print(report(points, args.probe))
     except HeadroomError as failure:
         print(f"headroom: {failure}", file=sys.stderr)

@@ -7,9 +7,17 @@ xr1 xp tap vss sky130_fd_pr__res_high_po w=5.73 l=1.88
 xr2 tap xn vss sky130_fd_pr__res_high_po w=5.73 l=1.88
 
 * CURRENT SOURCES
-* 2.03 mA at code 15 and 0.15 mA in mute; L 0.5 for output resistance above 17 R_L
-xm1 xp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
-xm2 xn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
+* 2.03 mA at code 15 and 0.15 mA in mute
+xm1 xp vgp sp vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
+xm2 xn vgp sn vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
+
+* DEGENERATION
+* Two 101 ohm units a side raise the sources' output resistance by 1 + gm Rs, about 1.6 at
+* code 15. More would push vgp under the CMFB sink's floor at slow_cold.
+xr3 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xr4 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xr5 vdd sn vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xr6 vdd sn vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * MILLER CAPACITORS
 * 0.39 pF each sets the common-mode loop near 20 MHz

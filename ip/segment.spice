@@ -13,11 +13,12 @@ xm2 dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.35 nf=48 ad=13.92 as=14
 xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.4
 
 * STEERING CASCODES
-* on pair to xp and xn, off pair to vdd; minimum length keeps xp and xn capacitance low
-xm4 xp gon dp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm5 xn gon dn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm6 vdd goff dp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm7 vdd goff dn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* on pair to xp and xn, off pair to vdd; L 0.25 for gm ro near 20, which the step law needs
+* at fast_hot, and W 8 for a cascode pole well above the band
+xm4 xp gon dp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm5 xn gon dn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm6 vdd goff dp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7 vdd goff dn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * CASCODE GATE DRIVER
 xdrv g gon goff vbn vcas vdd vss steer_driver

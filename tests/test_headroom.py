@@ -5,6 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "headroom"
+SEGMENT = ROOT / "ip" / "segment.spice"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
@@ -68,7 +69,41 @@ def test_steering_follows_enable_pin():
     chosen = {p.device.path for p in points}
     assert "xdut.xcore.xgm.xs1.xm4" in chosen and "xdut.xcore.xgm.xs1.xm6" not in chosen
     assert "xdut.xcore.xgm.xs2.xm6" in chosen and "xdut.xcore.xgm.xs2.xm4" not in chosen
-    assert len(points) == 17 + 2 + 30 + 1
+    locked = [p for p in points if p.device.role in headroom.LOCKED_ROLES + ("cmfb",)]
+    assert len(locked) == 17 + 2 + 30 + 1
+
+
+def test_every_transistor_but_the_exempt_is_judged():
+    cells = headroom.load_schematic()
+    devices = headroom.select_devices(cells)
+    paths = {device.path for device in devices}
+    assert "xdut.xcore.xgm.xs1.xm1" in paths and "xdut.xcore.xload.xm1" in paths
+    assert "xdut.xout.xm1" in paths and "xdut.xcmfb.xm5" in paths
+    total = sum(1 for _, _, inst, _ in headroom.walk(cells, headroom.TOP, headroom.DUT, {})
+                if inst.target not in cells and "fet" in inst.target)
+    exempt = sum(1 for _, cell, inst, _ in headroom.walk(cells, headroom.TOP, headroom.DUT, {})
+                 if (cell.name, inst.name) in headroom.EXEMPT)
+    assert len(devices) == total - exempt
+
+
+def test_exempt_device_missing_from_schematic_fails(monkeypatch):
+    monkeypatch.setitem(headroom.EXEMPT, ("bias", "xm99"), "no such device")
+    with pytest.raises(HeadroomError, match="bias xm99"):
+        headroom.select_devices(headroom.load_schematic())
+
+
+def test_tail_targets_are_attached():
+    devices = headroom.select_devices(headroom.load_schematic())
+    targets = {device.path: device.target for device in devices if device.target}
+    assert targets["xdut.xcore.xgm.xs7.xm3"] == pytest.approx(250e-6)
+    assert targets["xdut.xout.xm3"] == pytest.approx(1e-3)
+    assert targets["xdut.xcore.xgm.xm4"] == pytest.approx(150e-6)
+    assert len(targets) == 15 + 1 + 1 + 2
+
+
+def test_dollar_comment_keeps_the_device():
+    lines = headroom.logical_lines("xm1 d g s b nfet w=1 $ a comment on the line\n+ l=2\n* full comment\nxm2 a b c d nfet ; other")
+    assert [" ".join(line.split()) for line in lines] == ["xm1 d g s b nfet w=1 l=2", "xm2 a b c d nfet"]
 
 
 # NODE NAMES
@@ -95,16 +130,51 @@ def test_worst_over_unequal_devices(order):
     assert low.margin == pytest.approx(-0.015)
 
 
+def sourced(path, code, current, target, margin_mv=100.0, role="tail"):
+    item = point(path, margin_mv, code=code, role=role)
+    item.device.target = target
+    item.current = current
+    return item
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_report_names_worst_and_sink(order):
-    points = [point("xdut.xcore.xgm.xs5.xm3", 80.0, code=2),
+    points = [sourced("xdut.xcore.xgm.xs5.xm3", 2, 250e-6, 250e-6, margin_mv=80.0),
               point("xdut.xcore.xgm.xs6.xm4", 30.0, code=9, role="on"),
+              point("xdut.xcore.xgm.xs6.xm1", 12.0, code=4, role="signal"),
               point("xdut.xcmfb.xm9", 300.0, code=0, role="cmfb"),
               point("xdut.xcmfb.xm9", 250.0, code=15, role="cmfb")][::order]
     lines = headroom.report(points).splitlines()
     assert "margin_min_mv = 30.00" in lines
     assert "cmfb_margin_mv = 250.00" in lines
+    assert "signal_margin_min_mv = 12.00" in lines
     assert any(line.startswith("worst device xdut.xcore.xgm.xs6.xm4 at code 9") for line in lines)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tail_error_is_the_largest_either_way(order):
+    # 6 % low on a keeper beats 4 % high on a segment tail, whatever the order
+    points = [sourced("xdut.xcore.xgm.xs3.xm3", 5, 260e-6, 250e-6),
+              sourced("xdut.xcore.xgm.xm2", 11, -141e-6, 150e-6, role="keeper"),
+              sourced("xdut.xout.xm3", 0, 0.99e-3, 1e-3),
+              point("xdut.xcmfb.xm9", 250.0, code=15, role="cmfb")][::order]
+    lines = headroom.report(points).splitlines()
+    assert "tail_error_pct = 6.000" in lines
+    assert any(line.startswith("furthest tail xdut.xcore.xgm.xm2 at code 11: 141.00 uA") for line in lines)
+
+
+def test_no_tail_current_fails():
+    with pytest.raises(HeadroomError, match="no tail current"):
+        headroom.largest_error([point("xdut.xcore.xgm.xs1.xm4", 50.0, role="on")])
+
+
+def test_garbled_input_common_mode_fails(monkeypatch, capsys, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VCM", "0.9V")
+    assert headroom.main([]) != 0
+    assert "SIGNOFF_VCM is not a number" in capsys.readouterr().err
 
 
 def test_no_points_fails():
@@ -169,20 +239,29 @@ def test_missing_environment_exits_nonzero(monkeypatch, capsys):
 
 
 # SIMULATIONS
-def test_vdsat_lookup_matches_device_probe(spice, tmp_path):
-    # The tail device biased through resistors with its source lifted, so VBS is not zero.
+PFET = "sky130_fd_pr__pfet_01v8"
+PFET_SIZE = {"w": "24", "l": "0.5", "nf": "4", "ad": "3.48", "as": "5.22", "pd": "26.32", "ps": "39.48"}
+
+
+@pytest.mark.parametrize("model, size, supply, gate, bulk", [
+    (LVT, TAIL_SIZE, 1.8, 0.62, 0.0),
+    (PFET, PFET_SIZE, -1.8, -1.35, 0.0),
+])
+def test_vdsat_and_current_match_the_circuit(spice, tmp_path, model, size, supply, gate, bulk):
+    # The device biased through resistors with its source lifted, so VBS is not zero. A pfet
+    # runs upside down from a negative supply, so both signs of every voltage are exercised.
     deck = tmp_path / "probe.sp"
     deck.write_text(f"""* vdsat probe
 .include {spice}
-vdd vdd 0 1.8
-vg g 0 0.62
+vdd vdd 0 {supply}
+vg g 0 {gate}
 rd vdd d 2k
 rs s 0 400
-vb b 0 0
-x1 d g s b {LVT} {' '.join(f'{k}={v}' for k, v in TAIL_SIZE.items())}
+vb b 0 {bulk}
+x1 d g s b {model} {' '.join(f'{k}={v}' for k, v in size.items())}
 .control
 op
-print v(d) v(g) v(s) @m.x1.m{LVT}[vdsat]
+print v(d) v(g) v(s) v(vdd) @m.x1.m{model}[vdsat]
 quit
 .endc
 .end
@@ -194,40 +273,53 @@ quit
         if equals and name.strip().startswith(("v(", "@m")):
             found[name.strip().lower()] = float(value)
     vd, vg, vs = found["v(d)"], found["v(g)"], found["v(s)"]
-    direct = found[f"@m.x1.m{LVT}[vdsat]"]
-    device = Device("x1", "tail", LVT, dict(TAIL_SIZE), {})
-    lookup = Point(device, 0, vds=vd - vs, vgs=vg - vs, vbs=-vs)
+    direct = found[f"@m.x1.m{model}[vdsat]"]
+    through_resistor = (found["v(vdd)"] - vd) / 2e3
+    device = Device("x1", "tail", model, dict(size), {}, target=abs(through_resistor))
+    lookup = Point(device, 0, vds=vd - vs, vgs=vg - vs, vbs=bulk - vs)
     work = tmp_path / "work"
     work.mkdir()
     headroom.evaluate_vdsat(spice, [lookup], work)
-    assert 0.05 < vs < 0.3 and 0.03 < direct < 0.2
-    assert lookup.vdsat == pytest.approx(direct, abs=1e-3)
+    assert 0.03 < abs(direct) < 0.3 and abs(through_resistor) > 20e-6
+    assert lookup.vdsat == pytest.approx(direct, rel=0.02)
+    assert abs(lookup.current) == pytest.approx(abs(through_resistor), rel=0.01)
+    assert abs(lookup.error_pct) < 1.0
+
+
+def segment_variant(folder, old, new):
+    """The segment schematic with one change, standing alone for the netlist that signoff passes."""
+    text = SEGMENT.read_text()
+    assert old in text
+    lines = [line for line in text.replace(old, new).splitlines() if not line.lower().startswith(".include")]
+    path = folder / "segment_variant.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def test_blocks_as_drawn_have_margin(spice, tmp_path):
     netlist = ROOT / "ip" / "segment.spice"
     points = headroom.measure(spice, netlist, tmp_path, codes=(15,))
-    low = headroom.worst([p for p in points if p.device.role != "cmfb"])
+    low = headroom.worst([p for p in points if p.device.role in headroom.LOCKED_ROLES])
     assert 0.1 < low.margin < 0.4
 
 
 def test_tail_in_triode_gives_negative_margin(spice, tmp_path):
-    netlist = CASES / "segment_triode.spice"
+    netlist = segment_variant(tmp_path, "xm3 tail vbn vss", "xm3 tail vdd vss")
     points = headroom.measure(spice, netlist, tmp_path, schematic=[netlist], codes=(15,))
-    low = headroom.worst([p for p in points if p.device.role != "cmfb"])
+    low = headroom.worst([p for p in points if p.device.role in headroom.LOCKED_ROLES])
     assert low.device.role == "tail"
     assert low.margin < -0.1
     assert "margin_min_mv = -" in headroom.report(points)
 
 
 def test_missing_net_fails_the_run(spice, tmp_path):
-    netlist = CASES / "segment_renamed.spice"
+    netlist = segment_variant(tmp_path, " tail ", " src ")
     with pytest.raises(HeadroomError, match=r"net xdut\.xcore\.xgm\.xs1\.tail not found"):
         headroom.measure(spice, netlist, tmp_path, codes=(0,))
 
 
 def test_failed_op_fails_the_run(spice, tmp_path):
-    netlist = CASES / "segment_unsolvable.spice"
+    netlist = segment_variant(tmp_path, ".ends segment", "vloop1 tail vss 0.2\nvloop2 tail vss 0.3\n.ends segment")
     with pytest.raises(HeadroomError, match="singular matrix"):
         headroom.measure(spice, netlist, tmp_path, codes=(0,))
 
@@ -235,7 +327,7 @@ def test_failed_op_fails_the_run(spice, tmp_path):
 def test_failed_op_fails_without_log_check(spice, tmp_path, monkeypatch):
     # With the log check off, the missing or stale output of the failed op must still be refused.
     monkeypatch.setattr(headroom, "check_log", lambda text, where: None)
-    netlist = CASES / "segment_unsolvable.spice"
+    netlist = segment_variant(tmp_path, ".ends segment", "vloop1 tail vss 0.2\nvloop2 tail vss 0.3\n.ends segment")
     with pytest.raises(HeadroomError, match="code00.raw"):
         headroom.measure(spice, netlist, tmp_path, codes=(0,))
 
