@@ -6,6 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+from spice import SpiceError, read_wrdata  # noqa: E402
+
 CODES = range(16)
 COLUMNS = ["frequency", "v(vgc)", "v(vgc)", "v(vgp)", "v(vgp)", "i(vprobe)", "i(vprobe)"]
 
@@ -16,30 +19,13 @@ class DataError(Exception):
 
 def read_probe(path):
     """Frequency and the complex v(vgc), v(vgp) and i(vprobe) of one wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: missing")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines or lines[0].split() != COLUMNS:
-        raise DataError(f"{path}: header is not {' '.join(COLUMNS)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(COLUMNS):
-            raise DataError(f"{path}, line {number}: {len(words)} columns, not {len(COLUMNS)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise DataError(f"{path}, line {number}: not a number: {line.strip()[:60]}") from None
-    table = np.array(rows)
-    if len(table) < 10:
-        raise DataError(f"{path}: only {len(table)} frequencies")
-    if not np.all(np.isfinite(table)):
-        raise DataError(f"{path}: holds nan or inf")
+    try:
+        table = read_wrdata(path, COLUMNS, min_rows=10)
+    except SpiceError as failure:
+        raise DataError(str(failure)) from None
     frequency = table[:, 0]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise DataError(f"{path}: frequencies are not positive and rising")
+    if frequency[0] <= 0:
+        raise DataError(f"{path}: frequencies are not positive")
     vgc = table[:, 1] + 1j * table[:, 2]
     vgp = table[:, 3] + 1j * table[:, 4]
     current = table[:, 5] + 1j * table[:, 6]

@@ -1,9 +1,11 @@
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+from spice import SpiceError, read_wrdata  # noqa: E402
 
 DATA_FILE = "function.dat"
 COLUMNS = ["time", "v(vdd)", "v(g0)", "v(g1)", "v(g2)", "v(g3)", "v(inp)", "v(inn)",
@@ -27,32 +29,10 @@ class Failure(Exception):
 
 # DATA FILE
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise Failure(f"no data file {path}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise Failure(f"{path} is empty")
-    header = lines[0].split()
-    if header != COLUMNS:
-        raise Failure(f"{path} has columns {' '.join(header)}, expected {' '.join(COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise Failure(f"{path} line {number} has {len(fields)} fields, expected {len(COLUMNS)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise Failure(f"{path} line {number} is not numeric: {line.strip()[:80]}") from None
-        if not all(map(math.isfinite, values)):
-            raise Failure(f"{path} line {number} holds a value that is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise Failure(f"{path} holds no waveform")
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise Failure(f"{path} has time points out of order")
+    try:
+        table = read_wrdata(path, COLUMNS)
+    except SpiceError as failure:
+        raise Failure(str(failure)) from None
     return {name: table[:, index] for index, name in enumerate(COLUMNS)}
 
 

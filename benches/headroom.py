@@ -2,12 +2,14 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import spice  # noqa: E402
+
 BLOCKS = ROOT / "ip"
 STAND_IN = ROOT / "benches" / "limiting_amp.spice"
 TOP = "thovra"
@@ -240,22 +242,10 @@ def lookup(volts, net):
 
 # SIMULATOR
 def run_ngspice(deck_path, log_path):
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = Path(log_path).read_text(errors="replace")
-    check_log(text, log_path)
-    if result.returncode != 0:
-        raise HeadroomError(f"{log_path}: ngspice exited with {result.returncode}")
-    return text
-
-
-def check_log(text, where):
-    for line in text.splitlines():
-        low = line.lower()
-        if ("error" in low or "aborted" in low or "fatal" in low or "no convergence" in low
-                or "singular matrix" in low or "timestep too small" in low):
-            raise HeadroomError(f"{where}: {line.strip()}")
+    try:
+        return spice.run(deck_path, log_path)
+    except spice.SpiceError as failure:
+        raise HeadroomError(str(failure)) from None
 
 
 def read_raw(path):

@@ -6,7 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
-from corners import corners, header, simulate  # noqa: E402
+from corners import corners, header  # noqa: E402
+from spice import simulate  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -16,7 +17,8 @@ def run_deck(bench, amplifier, corner="typical"):
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     title, body = text.split("\n", 1)
     body = body.replace(".include ../ip/thovra.spice", f".include {Path(amplifier).resolve()}")
-    body = body.replace(".include limiting_amp.spice", f".include {ROOT / 'benches' / 'limiting_amp.spice'}")
+    for name in ("limiting_amp.spice", "ac_setup.spice"):
+        body = body.replace(f".include {name}", f".include {ROOT / 'benches' / name}")
     deck = f"{title}\n{header(corners()[corner])}{body}"
     result, _ = simulate(deck, timeout=300)
     log = result.stdout + result.stderr

@@ -39,6 +39,7 @@ def test_dead_amplifier_fails_every_gain_row():
 
 def test_gain_deck_with_wrong_ports_prints_nothing():
     values, log = figures("gain", "wrong_ports")
+    assert 'Too many parameters for subcircuit type "thovra"' in log
     assert not values
 
 
@@ -68,4 +69,5 @@ def test_power_of_known_load():
 
 def test_power_deck_with_wrong_ports_prints_nothing():
     values, log = figures("power", "wrong_ports")
+    assert 'Too many parameters for subcircuit type "thovra"' in log
     assert not values

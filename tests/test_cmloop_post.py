@@ -122,6 +122,32 @@ def test_factor_of_two_in_gain_moves_margin(tmp_path):
     assert double[0] / base[0] == pytest.approx(two_pole_answer(*doubled)[0] / two_pole_answer(*BASE)[0], rel=1e-3)
 
 
+@pytest.mark.parametrize("peak_first", [True, False])
+def test_smallest_margin_of_several_crossings(tmp_path, peak_first):
+    # A resonance at 40 MHz lifts the loop back over unity after a first crossing near 10 MHz,
+    # so it crosses three times. The answer is found on a grid 100 times finer than the deck's.
+    w0 = 2 * math.pi * 40e6
+    resonance = lambda s, q: 1 + s / (q * w0) + (s / w0) ** 2  # noqa: E731
+    loop = lambda s: 1e3 / (1 + s / (2 * math.pi * 10e3)) * resonance(s, 0.5) / resonance(s, 12)  # noqa: E731
+    fine = np.logspace(1, 10, 36001)
+    values = loop(2j * math.pi * fine)
+    phase = np.degrees(np.unwrap(np.angle(values)))
+    above = np.abs(values) > 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    assert len(crossings) == 3
+    expected = min(180 + phase[index] for index in crossings)
+
+    # the same loop at mute and code 1 both ways round, so the order of codes does not pick it
+    plain = two_pole(*BASE)
+    loops = {code: plain for code in range(16)}
+    loops[1 if peak_first else 15] = loop
+    write_codes(tmp_path, loops)
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert printed(done.stdout)["pm_min_deg"] == pytest.approx(expected, abs=0.5)
+    assert expected < two_pole_answer(*BASE)[1] - 10
+
+
 def test_voltage_ratio_alone_is_not_the_loop_gain(tmp_path):
     write_codes(tmp_path, {7: two_pole(*BASE)})
     voltage = cmloop_post.read_probe(tmp_path / "cmloop_code7_voltage.dat")

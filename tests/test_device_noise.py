@@ -32,13 +32,19 @@ def test_flicker_share_uses_the_right_frequency():
 
 
 def test_missing_density_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="printed no density_1g"):
         device_noise.parse("id = 1e-4\ngm = 2e-3\ndensity_10meg = 1e-11\n")
 
 
 def test_garbled_value_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="density_10meg = nan-ish, not a number"):
         device_noise.parse(printed("nan-ish", 1e-11))
+
+
+@pytest.mark.parametrize("word", ["nan", "inf", "-nan"])
+def test_value_that_is_not_finite_fails(word):
+    with pytest.raises(ValueError, match=f"density_10meg = {word}"):
+        device_noise.parse(printed(word, 1e-11))
 
 
 def test_device_off_fails():

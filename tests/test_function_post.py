@@ -28,9 +28,16 @@ def figures(stdout):
     return {name: float(value) for name, value in values.items()}, codes
 
 
-def rewrite(tmp_path, case, change):
-    """Copy a case into tmp_path, passing its rows (lists of strings, header first) through change."""
-    lines = (CASES / case / "function.dat").read_text().splitlines()
+@pytest.fixture(scope="module")
+def records(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("function_records")
+    known.write_all(folder)
+    return folder
+
+
+def rewrite(tmp_path, records, case, change):
+    """Copy a record into tmp_path, passing its rows (lists of strings, header first) through change."""
+    lines = (records / case / "function.dat").read_text().splitlines()
     rows = change([line.split() for line in lines])
     (tmp_path / "function.dat").write_text("\n".join(" ".join(row) for row in rows) + "\n")
     return tmp_path
@@ -41,8 +48,8 @@ def column(name):
 
 
 # KNOWN ANSWERS
-def test_known_gains_and_core_shift():
-    done = run(CASES / "core_moves")
+def test_known_gains_and_core_shift(records):
+    done = run(records / "core_moves")
     assert done.returncode == 0, done.stderr
     values, codes = figures(done.stdout)
     assert sorted(codes) == list(range(16))
@@ -57,8 +64,8 @@ def test_known_gains_and_core_shift():
     assert values["cm_shift_mv"] == pytest.approx(known.expected_shift_mv(known.CORE_CM, known.OUT_CM), abs=0.01)
 
 
-def test_output_common_mode_wins_when_it_moves_more():
-    done = run(CASES / "output_moves")
+def test_output_common_mode_wins_when_it_moves_more(records):
+    done = run(records / "output_moves")
     assert done.returncode == 0, done.stderr
     values, codes = figures(done.stdout)
     core = [codes[code][1] for code in range(16)]
@@ -67,7 +74,7 @@ def test_output_common_mode_wins_when_it_moves_more():
     assert values["cm_shift_mv"] == pytest.approx(4.5, abs=0.01)
 
 
-def test_doubled_output_reads_six_db_more(tmp_path):
+def test_doubled_output_reads_six_db_more(tmp_path, records):
     def double(rows):
         for row in rows[1:]:
             outp, outn = float(row[column("v(outp)")]), float(row[column("v(outn)")])
@@ -75,20 +82,20 @@ def test_doubled_output_reads_six_db_more(tmp_path):
             row[column("v(outp)")], row[column("v(outn)")] = f"{middle + 2 * half:.8e}", f"{middle - 2 * half:.8e}"
         return rows
 
-    done = run(rewrite(tmp_path, "core_moves", double))
+    done = run(rewrite(tmp_path, records, "core_moves", double))
     assert done.returncode == 0, done.stderr
     _, codes = figures(done.stdout)
     for code in range(1, 16):
         assert codes[code][0] == pytest.approx(known.GAIN_DB[code] + 20 * math.log10(2), abs=0.005)
 
 
-def test_swapped_pins_change_the_figure(tmp_path):
+def test_swapped_pins_change_the_figure(tmp_path, records):
     def swap(rows):
         for row in rows[1:]:
             row[column("v(g0)")], row[column("v(g3)")] = row[column("v(g3)")], row[column("v(g0)")]
         return rows
 
-    done = run(rewrite(tmp_path, "core_moves", swap))
+    done = run(rewrite(tmp_path, records, "core_moves", swap))
     assert done.returncode == 0, done.stderr
     values, codes = figures(done.stdout)
     assert codes[8][0] == pytest.approx(known.GAIN_DB[1], abs=0.005)
@@ -96,8 +103,8 @@ def test_swapped_pins_change_the_figure(tmp_path):
 
 
 # FAILURES
-def test_inverted_output_fails():
-    done = run(CASES / "inverted")
+def test_inverted_output_fails(records):
+    done = run(records / "inverted")
     assert done.returncode != 0
     assert "does not follow" in done.stderr
     assert "min_step_db" not in done.stdout
@@ -106,54 +113,58 @@ def test_inverted_output_fails():
 def test_missing_file_fails(tmp_path):
     done = run(tmp_path)
     assert done.returncode != 0
-    assert "no data file" in done.stderr
+    assert "function.dat: missing" in done.stderr
 
 
 def test_no_folder_fails():
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     done = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
+    assert "no SIGNOFF_DIR" in done.stderr
 
 
 def test_empty_file_fails(tmp_path):
     (tmp_path / "function.dat").write_text("")
-    assert run(tmp_path).returncode != 0
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "function.dat: empty" in done.stderr
 
 
 @pytest.mark.parametrize("keep", [0.5, 0.98])
-def test_truncated_file_fails(tmp_path, keep):
-    done = run(rewrite(tmp_path, "core_moves", lambda rows: rows[:int(len(rows) * keep)]))
+def test_truncated_file_fails(tmp_path, keep, records):
+    done = run(rewrite(tmp_path, records, "core_moves", lambda rows: rows[:int(len(rows) * keep)]))
     assert done.returncode != 0
     assert "min_step_db" not in done.stdout
+    assert ("not each of the sixteen" if keep < 0.9 else "cut short") in done.stderr
 
 
-def test_cut_last_line_fails(tmp_path):
-    done = run(rewrite(tmp_path, "core_moves", lambda rows: rows[:-1] + [rows[-1][:5]]))
+def test_cut_last_line_fails(tmp_path, records):
+    done = run(rewrite(tmp_path, records, "core_moves", lambda rows: rows[:-1] + [rows[-1][:5]]))
     assert done.returncode != 0
     assert "fields" in done.stderr
 
 
-def test_garbled_value_fails(tmp_path):
+def test_garbled_value_fails(tmp_path, records):
     def garble(rows):
         rows[len(rows) // 2][column("v(outp)")] = "1.6e+0x"
         return rows
 
-    done = run(rewrite(tmp_path, "core_moves", garble))
+    done = run(rewrite(tmp_path, records, "core_moves", garble))
     assert done.returncode != 0
     assert "not numeric" in done.stderr
 
 
-def test_wrong_columns_fail(tmp_path):
+def test_wrong_columns_fail(tmp_path, records):
     def rename(rows):
         rows[0][column("v(xdut.xp)")] = "v(xdut.tap)"
         return rows
 
-    done = run(rewrite(tmp_path, "core_moves", rename))
+    done = run(rewrite(tmp_path, records, "core_moves", rename))
     assert done.returncode != 0
     assert "columns" in done.stderr
 
 
-def test_unsettled_common_mode_fails(tmp_path):
+def test_unsettled_common_mode_fails(tmp_path, records):
     def drift(rows):
         for row in rows[1:]:
             time = float(row[0])
@@ -162,9 +173,75 @@ def test_unsettled_common_mode_fails(tmp_path):
                     row[column(name)] = f"{float(row[column(name)]) + 0.02 * (time - 3.0e-6) / 0.4e-6:.8e}"
         return rows
 
-    done = run(rewrite(tmp_path, "core_moves", drift))
+    done = run(rewrite(tmp_path, records, "core_moves", drift))
     assert done.returncode != 0
     assert "not settled" in done.stderr
+
+
+def test_drifting_gain_fails(tmp_path, records):
+    # the output amplitude grows 1 % over the last code's two periods
+    def grow(rows):
+        for row in rows[1:]:
+            time = float(row[0])
+            if time > known.START + 15 * known.DWELL + 100e-9:
+                outp, outn = float(row[column("v(outp)")]), float(row[column("v(outn)")])
+                middle, half = (outp + outn) / 2, (outp - outn) / 2
+                scale = 1 + 0.01 * (time - known.START - 15 * known.DWELL - 100e-9) / 200e-9
+                row[column("v(outp)")], row[column("v(outn)")] = f"{middle + scale * half:.8e}", f"{middle - scale * half:.8e}"
+        return rows
+
+    done = run(rewrite(tmp_path, records, "core_moves", grow))
+    assert done.returncode != 0
+    assert "gain still moves at code 15" in done.stderr
+
+
+def test_short_dwell_fails(tmp_path, records):
+    # code 5 is cut to 220 ns by moving the g0 edge that ends it, so no window fits after settling
+    def shorten(rows):
+        end = known.START + 6 * known.DWELL
+        for row in rows[1:]:
+            time = float(row[0])
+            if end - 100e-9 <= time < end:
+                row[column("v(g0)")] = f"{0.0:.8e}"
+                row[column("v(g1)")] = f"{known.VDD:.8e}"
+                row[column("v(g2)")] = f"{known.VDD:.8e}"
+        return rows
+
+    done = run(rewrite(tmp_path, records, "core_moves", shorten))
+    assert done.returncode != 0
+    assert "too short to settle" in done.stderr
+
+
+@pytest.mark.parametrize("skew", [5e-9, 15e-9])
+def test_pins_that_change_together_are_one_step(tmp_path, records, skew):
+    # g0 falls later than g1 rises at 1 to 2; within the merge time the code in between is no dwell
+    def delay(rows):
+        begin = known.START + 2 * known.DWELL
+        for row in rows[1:]:
+            time = float(row[0])
+            if begin <= time < begin + skew + known.EDGE:
+                row[column("v(g0)")] = f"{known.VDD:.8e}"
+        return rows
+
+    done = run(rewrite(tmp_path, records, "core_moves", delay))
+    assert done.returncode == 0, done.stderr
+    values, codes = figures(done.stdout)
+    assert sorted(codes) == list(range(16))
+    assert values["min_step_db"] == pytest.approx(known.MIN_STEP_DB, abs=0.002)
+
+
+def test_pins_further_apart_than_the_merge_time_are_two_steps(tmp_path, records):
+    def delay(rows):
+        begin = known.START + 2 * known.DWELL
+        for row in rows[1:]:
+            time = float(row[0])
+            if begin <= time < begin + 40e-9:
+                row[column("v(g0)")] = f"{known.VDD:.8e}"
+        return rows
+
+    done = run(rewrite(tmp_path, records, "core_moves", delay))
+    assert done.returncode != 0
+    assert "not each of the sixteen once" in done.stderr
 
 
 # STEP RANGE ENDS

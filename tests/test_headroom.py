@@ -227,8 +227,8 @@ def test_missing_raw_file_fails(tmp_path):
 @pytest.mark.parametrize("line", ["Error: no convergence in op", "op simulation(s) aborted",
                                   "Warning: singular matrix:  check node xdut.xcore.xp"])
 def test_failed_op_in_log_fails(line):
-    with pytest.raises(HeadroomError):
-        headroom.check_log(f"Note: Starting dynamic gmin stepping\n{line}\n", "circuit.log")
+    with pytest.raises(headroom.spice.SpiceError, match="circuit.log"):
+        headroom.spice.check_log(f"Note: Starting dynamic gmin stepping\n{line}\n", "circuit.log")
 
 
 def test_missing_environment_exits_nonzero(monkeypatch, capsys):
@@ -326,7 +326,7 @@ def test_failed_op_fails_the_run(spice, tmp_path):
 
 def test_failed_op_fails_without_log_check(spice, tmp_path, monkeypatch):
     # With the log check off, the missing or stale output of the failed op must still be refused.
-    monkeypatch.setattr(headroom, "check_log", lambda text, where: None)
+    monkeypatch.setattr(headroom.spice, "check_log", lambda text, where: None)
     netlist = segment_variant(tmp_path, ".ends segment", "vloop1 tail vss 0.2\nvloop2 tail vss 0.3\n.ends segment")
     with pytest.raises(HeadroomError, match="code00.raw"):
         headroom.measure(spice, netlist, tmp_path, codes=(0,))

@@ -1,16 +1,11 @@
 """Model headers for the corners of the locked limits, for decks run outside signoff."""
 
 import os
-import subprocess
-import tempfile
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "thovra.limits.toml"
-
-# the settings that signoff gives ngspice, so that figures agree with its runs
-START_UP = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 def corners(path=LIMITS):
@@ -47,13 +42,3 @@ def header(corner):
         f".param vdd={corner['vdd']}",
     ]
     return "\n".join(lines) + "\n"
-
-
-def simulate(deck, outputs=(), timeout=600):
-    """Runs a deck in a folder of its own; gives the finished process and the named output files that exist."""
-    with tempfile.TemporaryDirectory() as folder:
-        (Path(folder) / "run.sp").write_text(deck)
-        (Path(folder) / ".spiceinit").write_text(START_UP)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
-        files = {name: (Path(folder) / name).read_text() for name in outputs if (Path(folder) / name).exists()}
-    return result, files

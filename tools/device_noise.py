@@ -2,12 +2,14 @@
 """One-device .noise of the input and output devices at 10 MHz: channel-noise factor and flicker share."""
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from corners import corners, header, simulate  # noqa: E402
+from corners import corners, header  # noqa: E402
+from spice import simulate  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 DEVICES = {
@@ -57,7 +59,13 @@ def parse(text):
     values = {}
     for line in text.splitlines():
         if match := LINE.match(line.strip()):
-            values[match[1]] = float(match[2])
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise ValueError(f"ngspice printed {match[1]} = {match[2]}, not a number") from None
+            if not math.isfinite(value):
+                raise ValueError(f"ngspice printed {match[1]} = {match[2]}")
+            values[match[1]] = value
     missing = {"id", "gm", "density_10meg", "density_1g"} - set(values)
     if missing:
         raise ValueError(f"ngspice printed no {', '.join(sorted(missing))}")

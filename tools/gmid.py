@@ -8,7 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from corners import ROOT, corners, header, simulate  # noqa: E402
+from corners import ROOT, corners, header  # noqa: E402
+from spice import simulate  # noqa: E402
 
 DEVICES = {
     "nfet_01v8_lvt": +1,

@@ -3,7 +3,6 @@ from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).parent
 COLUMNS = ["time", "v(vdd)", "v(g0)", "v(g1)", "v(g2)", "v(g3)", "v(inp)", "v(inn)",
            "v(outp)", "v(outn)", "v(xdut.xp)", "v(xdut.xn)"]
 
@@ -46,6 +45,7 @@ def code_at(time):
 
 
 def write(folder, core_cm, out_cm, invert=False):
+    """A whole-circuit record with known gains and common modes, written as ngspice's wrdata would."""
     time = np.arange(0, START + 16 * DWELL + STEP / 2, STEP)
     code = code_at(time)
     vdd = VDD * np.clip(time / 200e-9, 0, 1)
@@ -68,8 +68,8 @@ def write(folder, core_cm, out_cm, invert=False):
     columns = [time, vdd, pin(time, 0), pin(time, 1), pin(time, 2), pin(time, 3),
                0.9 + source, 0.9 - source, out + output / 2, out - output / 2,
                core - output / 4, core + output / 4]
-    folder = HERE / folder
-    folder.mkdir(exist_ok=True)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "function.dat", "w") as handle:
         handle.write(" ".join(f"{name:<17s}" for name in COLUMNS) + "\n")
         for row in zip(*columns):
@@ -83,7 +83,9 @@ def expected_shift_mv(core_cm, out_cm):
 OUT_LARGER = {code: 1.62 - 0.3e-3 * code for code in range(16)}
 CORE_SMALLER = {code: 1.0 + 0.1e-3 * code for code in range(16)}
 
-if __name__ == "__main__":
-    write("core_moves", CORE_CM, OUT_CM)
-    write("output_moves", CORE_SMALLER, OUT_LARGER)
-    write("inverted", CORE_CM, OUT_CM, invert=True)
+
+def write_all(folder):
+    """The three records that the tests read, written under folder."""
+    write(Path(folder) / "core_moves", CORE_CM, OUT_CM)
+    write(Path(folder) / "output_moves", CORE_SMALLER, OUT_LARGER)
+    write(Path(folder) / "inverted", CORE_CM, OUT_CM, invert=True)
