@@ -30,9 +30,7 @@ ROLE_COUNTS = {"tail": 17, "on": 30, "off": 30, "keeper": 2, "cmfb": 1}
 
 # DEVICES THAT NEED NOT BE SATURATED
 # Every other transistor counts in the signal-path figure.
-EXEMPT = {("bias", "xm11"): "start-up trickle, a switch",
-          ("bias", "xm12"): "start-up pull-down, off in operation",
-          ("bias", "xm13"): "start-up release switch, in triode by design",
+EXEMPT = {("bias", "xm11"): "start-up clamp, off in operation",
           ("steer_driver", "xm1"): "gate inverter, a switch",
           ("steer_driver", "xm2"): "gate inverter, a switch",
           ("steer_driver", "xm3"): "gate inverter, a switch",

@@ -1,62 +1,102 @@
 * Thovra bias
 .subckt bias iref inp inn vbn vbk vbo vcas vcmref vdd vss
 
-* REFERENCE DIODE
-* 50 uA into four 12 um fingers; every tail and keeper is a multiple of this finger
-xm1 iref iref vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+* INPUT COMMON-MODE SENSE
+* 100 kohm a side
+xr1 inp vcm vss sky130_fd_pr__res_high_po w=0.35 l=96
+xr2 inn vcm vss sky130_fd_pr__res_high_po w=0.35 l=96
+
+* REFERENCE
+* xm1 runs at the segment tails' 1.04 uA/um, and xm5, a slice of the input device with its
+* gate at the sensed common mode, holds its drain at the tails' node voltage. The pin sits
+* about 0.2 V above vbr through xr8, which leaves xm5 saturated at an input common mode of
+* 1.0 V. xm6 carries the 2 uA of that shift, so xm1 takes the rest of iref.
+xm1 nr vbr vss vss sky130_fd_pr__nfet_01v8_lvt w=46 l=0.5 nf=4 ad=6.67 as=10 pd=47.16 ps=70.74
+xm5 iref vcm nr vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xr8 iref vbr vss sky130_fd_pr__res_high_po w=0.35 l=92
+xm6 vbr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* START-UP CLAMP
+* Carries iref straight into vbr while the tail gates charge, and whenever the input common
+* mode is missing. It sees 0.2 V in operation and stays off.
+xm11 iref iref vbr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * VBN FILTER
-* 20 kohm and 0.8 pF keep the pin's noise off the tail gates above 10 MHz
-xr10 iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=20
+* 3 kohm on about 14 pF of tail gates, a pole near 4 MHz
+xr10 vbr vbn vss sky130_fd_pr__res_high_po w=0.69 l=5.7
 xc5 vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * DISTRIBUTION MIRROR
-* cascoded nfet copy of iref into the pfet diode that feeds vcas and vbo
+* xm3 is another input-device slice, so xm2's drain sits at the tail node too. The pfet
+* mirror is cascoded because its outputs sit 0.3 V to 1.1 V from the diode's drain voltage.
 xm2 m2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-xm3 vbp vcas m2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.64 pd=26.32 ps=33.48
+xm3 vbp vcm m2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+xm4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xm12 vbp vbc p4 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
-* CASCODE BIAS
-* a cascode replica at the same current density over a diode that sets the input drains near 0.5 V
-xm5 vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.64 pd=26.32 ps=33.48
-xm6 vcas vcas va vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm7 va va vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-
-* START-UP
-* With vcas at zero the cascode xm3 blocks the only current into the pfet diode, so
-* xm12 pulls vbp down until vcas is up; xm13 then holds its gate low.
-xm11 st vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm12 vbp st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm13 st vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* VCAS DECOUPLING
-* 10 pF against the charge that a code step draws for up to fifteen pairs of cascode gates
-xc1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-xc2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-xc3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-xc4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-
-* OUTPUT STAGE BIAS
-* 50 uA into one 12 um finger; the output tail is twenty of them
-xm9 vbo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.64 pd=26.32 ps=33.48
-xm10 vbo vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* PFET CASCODE BIAS
+* A diode at the cascodes' density less 0.3 V across xr12 sets the mirror's source-drain
+* voltage. 20 uA lets vbc follow the supply ramp without letting vbp collapse.
+xm13 n13 n13 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xr12 n13 vbc vss sky130_fd_pr__res_high_po w=0.35 l=15
+xm21 vbc vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * KEEPER BIAS
-* 50 uA into a 8/2 diode; the 24/2 keepers run at three times this in strong inversion
-xm14 vbk vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=4.64 pd=26.32 ps=33.48
-xm15 vbk vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* xm15, three 2 um fingers or a quarter of a keeper, sits under a keeper-cascode slice
+* gated by vcas, so its drain follows the keepers' drains. xr13 lifts k about 0.3 V above
+* vbk, which keeps xm27 saturated; xm28 carries that shift.
+xm14 p14 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=37 l=0.5 nf=4 ad=5.365 as=8.047 pd=38.16 ps=57.24
+xm22 k vbc p14 vdd sky130_fd_pr__pfet_01v8 w=37 l=0.5 nf=4 ad=5.365 as=8.047 pd=38.16 ps=57.24
+xm27 k vcas sk vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm15 sk vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xr13 k vbk vss sky130_fd_pr__res_high_po w=0.35 l=180
+xc9 k vbk sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xm28 vbk vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OUTPUT STAGE BIAS
+* The same arrangement with one output-pair finger gated by vcmref, where the CM loop holds
+* xp and xn, so xm10's drain follows the output tail's. xm10 runs at the tail's 4.17 uA/um.
+xm9 p9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xm23 q vbc p9 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xm24 q vcmref so vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm10 so vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=11.5 l=0.5 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+xr14 q vbo vss sky130_fd_pr__res_high_po w=0.35 l=92
+xc8 q vbo sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xm25 vbo vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CASCODE BIAS
+* xm16, an input-device slice at the input's density, holds u at the tail-node voltage.
+* The loop then sets vcas so that the on-cascode slice xm19 and xr11 put sr 0.22 V above
+* u, which is the input pair's drain-source voltage. The pass device xm20 supplies the
+* gate drivers, so vcas holds its value under their load.
+xm16 z vcm u vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xm17 u vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16
+xm18 z vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xm19 vcas vcas sr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr11 sr u vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xm20 vcas z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* Miller capacitor with a series resistor, whose zero near 15 MHz adds about 10 degrees
+xc7 vcas zc sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xr15 zc z vss sky130_fd_pr__res_high_po w=0.35 l=8
+* 20 uA keeps the pass device's gm up without driver load, which keeps the loop's second
+* pole at vcas above 6 MHz, and pulls vcas back after an overshoot at power-up.
+xm30 vcas vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* VCAS DECOUPLING
+* 11.6 pF, 10.3 pF at the low capacitor corner
+xc1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xc2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xc3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xc4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * COMMON-MODE REFERENCE
-* nine equal units, five of them below the tap: vcmref is 5/9 of vdd, 1.0 V at 1.8 V
-xr1 vdd r1 vss sky130_fd_pr__res_high_po w=0.69 l=8
-xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.69 l=8
-xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.69 l=8
-xr4 r3 vcmref vss sky130_fd_pr__res_high_po w=0.69 l=8
-xr5 vcmref r5 vss sky130_fd_pr__res_high_po w=0.69 l=8
-xr6 r5 r6 vss sky130_fd_pr__res_high_po w=0.69 l=8
-xr7 r6 r7 vss sky130_fd_pr__res_high_po w=0.69 l=8
-xr8 r7 r8 vss sky130_fd_pr__res_high_po w=0.69 l=8
-xr9 r8 vss vss sky130_fd_pr__res_high_po w=0.69 l=8
+* five equal units, three of them below the tap: vcmref is 3/5 of vdd, 1.08 V at 1.8 V
+xr3 vdd r3 vss sky130_fd_pr__res_high_po w=0.35 l=34
+xr4 r3 vcmref vss sky130_fd_pr__res_high_po w=0.35 l=34
+xr5 vcmref r5 vss sky130_fd_pr__res_high_po w=0.35 l=34
+xr6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=34
+xr7 r6 vss vss sky130_fd_pr__res_high_po w=0.35 l=34
+xc10 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * WIRE ESTIMATES
 * the vbn line runs the length of the segment row

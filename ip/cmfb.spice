@@ -1,5 +1,5 @@
 * Thovra common-mode feedback amplifier
-.subckt cmfb tap vcmref vgp vbn vdd vss
+.subckt cmfb tap vcmref vgp vbk vdd vss
 
 * INPUT PAIR
 * The tap drives the side whose current reaches vgp through one mirror, so a rising
@@ -8,8 +8,10 @@ xm1 a tap tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd
 xm2 b vcmref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * TAIL
-* 12.5 uA from vbn, a quarter of the bias diode; sets gm near 0.12 mS
-xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 12.5 uA for gm near 0.12 mS, one 2 um finger of the keepers' 2 um line. It takes vbk
+* rather than vbn, because its drain sits up to 0.4 V above the segment tails' node and a
+* 0.5 um device would run 10 % high there.
+xm3 tail vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MIRROR LOADS
 * pfet_01v8_lvt, because a pfet_01v8 diode leaves the input pair's drains below its

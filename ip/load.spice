@@ -7,9 +7,10 @@ xr1 xp tap vss sky130_fd_pr__res_high_po w=5.73 l=1.88
 xr2 tap xn vss sky130_fd_pr__res_high_po w=5.73 l=1.88
 
 * CURRENT SOURCES
-* 2.03 mA at code 15 and 0.15 mA in mute
-xm1 xp vgp sp vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
-xm2 xn vgp sn vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
+* 2.03 mA at code 15 and 0.15 mA in mute; L 1 for the output resistance that the step law
+* needs at slow_hot, at the W/L of the first cut's 360/0.5
+xm1 xp vgp sp vdd sky130_fd_pr__pfet_01v8 w=720 l=1 nf=48 ad=104.4 as=108.75 pd=733.92 ps=764.5
+xm2 xn vgp sn vdd sky130_fd_pr__pfet_01v8 w=720 l=1 nf=48 ad=104.4 as=108.75 pd=733.92 ps=764.5
 
 * DEGENERATION
 * Two 101 ohm units a side raise the sources' output resistance by 1 + gm Rs, about 1.6 at

@@ -1,0 +1,139 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+from spice import SpiceError, read_wrdata  # noqa: E402
+
+CASES = {"startup_ramp_10n.dat": "10 ns ramp", "startup_ramp_1u.dat": "1 us ramp",
+         "startup_ramp_100u.dat": "100 us ramp", "startup_forced.dat": "forced zero-current state"}
+OUTPUTS = ["v(xdut.vbn)", "v(xdut.vbk)", "v(xdut.vbo)", "v(xdut.vcas)", "v(xdut.vcmref)"]
+COLUMNS = ["time", "v(vdd)", "v(hold)"] + OUTPUTS
+
+BAND = 0.01            # settled within this fraction of the final value
+SUPPLY_BAND = 1e-6     # the ramp ends where vdd first reaches its final value within this fraction
+RUN_ON = 1.5e-6        # least run time after the start
+QUIET = 0.5e-6         # the last stretch of a run, in which every line must hold still
+QUIET_BAND = 1e-3      # largest spread of a line over that stretch, as a fraction of its value
+AGREE = 0.01           # every case must end at the same values within this fraction
+DEAD = 0.1             # a line that ends below this many volts did not come up
+HELD = 0.01            # a forced line must sit below this many volts at the release
+
+
+class Failure(Exception):
+    pass
+
+
+def name(column):
+    return column[len("v(xdut."):-1]
+
+
+# DATA FILES
+def load(path):
+    try:
+        table = read_wrdata(path, COLUMNS)
+    except SpiceError as failure:
+        raise Failure(str(failure)) from None
+    return {column: table[:, index] for index, column in enumerate(COLUMNS)}
+
+
+# START OF EACH CASE
+def start_time(data, label):
+    """The end of the supply ramp, or the release of the hold where the run has one."""
+    time, supply, hold = data["time"], data["v(vdd)"], data["v(hold)"]
+    if supply[-1] <= 0:
+        raise Failure(f"{label}: vdd ends at {supply[-1]:.3f} V")
+    reached = np.flatnonzero(supply >= supply[-1] * (1 - SUPPLY_BAND))
+    start = time[reached[0]]
+    if hold[0] > 0.5:
+        released = np.flatnonzero(hold < 0.5)
+        if not len(released):
+            raise Failure(f"{label}: the hold is never released")
+        start = max(start, time[released[0]])
+        held = np.flatnonzero(time < time[released[0]])[-1]
+        for column in OUTPUTS[:-1]:
+            if data[column][held] > HELD:
+                raise Failure(f"{label}: {name(column)} is at {data[column][held]:.3f} V when the hold lets go, "
+                              f"so the bias was not forced to zero")
+    if time[-1] - start < RUN_ON:
+        raise Failure(f"{label}: the run ends {(time[-1] - start) * 1e6:.3f} us after the start, "
+                      f"too soon to see the lines settle")
+    return start
+
+
+# SETTLING
+def settling(time, wave, start):
+    """Time from start until the wave stays within BAND of its final value."""
+    final = wave[-1]
+    outside = np.flatnonzero((np.abs(wave - final) > BAND * abs(final)) & (time >= start))
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    # The crossing back into the band lies between the last sample outside and the next one.
+    limit = final + np.sign(wave[last] - final) * BAND * abs(final)
+    before, after = wave[last], wave[last + 1]
+    fraction = (before - limit) / (before - after) if before != after else 1.0
+    crossing = time[last] + fraction * (time[last + 1] - time[last])
+    return crossing - start
+
+
+def measure(folder):
+    results = {}
+    finals = {}
+    for file, label in CASES.items():
+        data = load(Path(folder) / file)
+        start = start_time(data, label)
+        time = data["time"]
+        quiet = time >= time[-1] - QUIET
+        times = {}
+        for column in OUTPUTS:
+            wave = data[column]
+            final = wave[-1]
+            if final < DEAD:
+                raise Failure(f"{label}: {name(column)} ends at {final:.3f} V, so the bias did not come up")
+            if np.ptp(wave[quiet]) > QUIET_BAND * final:
+                raise Failure(f"{label}: {name(column)} still moves in the last {QUIET * 1e6:.1f} us, "
+                              f"so the run is too short to judge")
+            times[column] = settling(time, wave, start)
+        results[label] = times
+        finals[label] = {column: data[column][-1] for column in OUTPUTS}
+
+    reference = finals[CASES["startup_ramp_100u.dat"]]
+    for label, values in finals.items():
+        for column in OUTPUTS:
+            if abs(values[column] - reference[column]) > AGREE * reference[column]:
+                raise Failure(f"{label}: {name(column)} ends at {values[column]:.4f} V against "
+                              f"{reference[column]:.4f} V after the slow ramp, so the bias has a second state")
+    return results
+
+
+def report(results):
+    lines = []
+    worst = (-1.0, "", "")
+    for label, times in results.items():
+        column = max(times, key=times.get)
+        lines.append(f"{label}: settled {times[column] * 1e6:.3f} us after the start, last {name(column)}")
+        if times[column] > worst[0]:
+            worst = (times[column], label, name(column))
+    lines.append(f"slowest: {worst[1]}, {worst[2]}")
+    lines.append(f"settle_us = {worst[0] * 1e6:.4f}")
+    return "\n".join(lines)
+
+
+def main(arguments):
+    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("startup_post: no SIGNOFF_DIR and no folder given", file=sys.stderr)
+        return 1
+    try:
+        print(report(measure(folder)))
+    except Failure as failure:
+        print(f"startup_post: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
