@@ -32,4 +32,13 @@ vbn is set so that a tail-density device carries its share of iref with its drai
 Fix
 ---
 
-Not made yet. The error belongs to the CMFB amplifier, and it cannot be removed on the shared vbn line without moving the fifteen segment tails by as much. A CMFB tail whose drain is held at the segment tail node's voltage would remove it.
+The CMFB tail moved to the keepers' gate line vbk, whose devices are 2 um long, so the
+drain voltage moves its current by only a few tenths of a percent per 100 mV. A first try
+used one 2.08/2 um device against the 6/2 um reference finger. It read within 1 % at
+fast_hot but 11.5 % low at slow_cold, because the kit bins its models by finger width
+and the two widths fall in different bins. The reference (bias xm15), the keepers and
+the CMFB tail now all use 2 um fingers, and the CMFB tail is exactly one of them.
+
+``signoff sim signoff/thovra.toml headroom --corner fast_hot`` and ``--corner slow_cold``
+(schematic, input common modes 0.8 V, 0.9 V and 1.0 V) then gave a largest tail error of
+1.13 % at fast_hot and 1.89 % at slow_cold.
