@@ -3,12 +3,12 @@
 .include limiting_amp.spice
 
 * TIMING
-* Mute holds until 4.4 us, because the output common mode settles to 0.1 mV only about
-* 2.3 us after the ramp at slow_cold. Every later code holds 400 ns: 190 ns to settle
-* (about twice what the slowest step needs), then two periods measured up to 10 ns
-* before the next edge.
+* Mute holds until 2.0 us. After the 1 us ramp the core and output common modes are
+* within 1 mV of their final values by 1.39 us at slow_cold, the slowest corner. Every
+* later code holds 400 ns: 190 ns to settle, then two periods measured up to 10 ns before
+* the next edge.
 .param ramp=1u
-.param start=4u
+.param start=1.6u
 .param dwell=400n
 .param edge=1n
 .param amp=2m                     $ per side; 0.01 dB of compression at code 15
