@@ -31,10 +31,16 @@ ROLE_COUNTS = {"tail": 17, "on": 30, "off": 30, "keeper": 2, "cmfb": 1}
 # DEVICES THAT NEED NOT BE SATURATED
 # Every other transistor counts in the signal-path figure.
 EXEMPT = {("bias", "xm11"): "start-up clamp, off in operation",
-          ("steer_driver", "xm1"): "gate inverter, a switch",
-          ("steer_driver", "xm2"): "gate inverter, a switch",
-          ("steer_driver", "xm3"): "gate inverter, a switch",
-          ("steer_driver", "xm4"): "gate inverter, a switch"}
+          ("steer_driver", "xm1"): "pin inverter, a switch",
+          ("steer_driver", "xm2"): "pin inverter, a switch",
+          ("steer_driver", "xm3"): "pull-down pair, a switch",
+          ("steer_driver", "xm4"): "pull-down pair, a switch",
+          ("steer_driver", "xm6"): "pull-up switch",
+          ("steer_driver", "xm7"): "pull-up switch",
+          ("steer_driver", "xm8"): "limiter, in triode at zero current once the on gate reaches vcas",
+          ("steer_driver", "xm9"): "limiter, in triode at zero current once the on gate reaches vcas",
+          ("steer_driver", "xm12"): "off-level clamp, at zero volts on the on side",
+          ("steer_driver", "xm13"): "off-level clamp, at zero volts on the on side"}
 
 # TAIL CURRENT TARGETS, AMPERES
 TARGETS = {("segment", "xm3"): 250e-6, ("cmfb", "xm3"): 12.5e-6, ("output_stage", "xm3"): 1e-3,

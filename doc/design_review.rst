@@ -2,12 +2,15 @@ Design review record
 ====================
 
 The plan was reviewed before design work by reviewers who saw only the requirements and
-the plan. A second reading of the plan added one case on signal polarity. The tables
-below keep each finding, how the first-cut circuit answers it, and the run or test that
-covers it. Figures are from the schematic with wire-load estimates. No layout exists yet.
+the plan. A second reading of the plan added one case on signal polarity. The first cut was
+then reviewed as netlists and waveforms, at the four corners and at crossings of the
+specification's ranges, and the revision that answers that review was reviewed again
+before any device was drawn. The tables keep each finding, how the circuit answers it, and
+the run or test that covers it. Figures are in the README's results table, which names the
+run behind each one and says whether it comes from the schematic or the extracted core.
 
-Serious findings
-----------------
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -22,113 +25,58 @@ Serious findings
      - A five-transistor CMFB cannot pull vgp to the 0.3 V that the pfet sources need at
        slow_cold with fifteen segments on, so they starve and the stack leaves saturation.
      - serious
-     - Single nfet_01v8_lvt pair with mirror loads (ip/cmfb.spice); the output sink xm9 is
-       an nfet_01v8 of VDSAT about 85 mV. vgp sits at 0.365 V at slow_cold, code 15.
-     - Headroom bench prints ``cmfb_margin_mv``: 280.9 mV at slow_cold (``signoff sim
-       signoff/thovra.toml headroom --corner slow_cold``).
+     - Single nfet_01v8_lvt pair with mirror loads (ip/cmfb.spice). The output sink xm9 is
+       an nfet_01v8 of VDSAT about 90 mV.
+     - Headroom bench, ``cmfb_margin_mv`` and the signal_headroom row at every corner.
    * - R2
      - With a fast loop and small keepers the CM loop is unstable in mute and under 55 deg
        at code 1.
      - serious
-     - Keepers of 150 uA a side, Cc of 0.39 pF a side, CMFB tail of 12.5 uA. Unity-gain
-       frequency 14.6 MHz to 20.7 MHz over the corners.
-     - cmloop bench at every corner, codes 0 to 15 (table below).
+     - Keepers of 150 uA a side, Cc of 0.39 pF a side, CMFB tail of 12.5 uA.
+     - cmloop bench at every corner, codes 0 to 15 (rows cm_phase_margin and
+       cm_phase_margin_mute).
    * - R3
      - The noise budget assumed a channel-noise factor of 1.2, where the kit gives about 1.7.
      - serious
-     - Budget uses 1.7. The noise rows are judged on the transistors' own .noise, so no
-       factor is assumed anywhere in a figure.
-     - ``make device-noise`` (tools/device_noise.py): input device 1.55 (slow_cold) to 1.77
-       (slow_hot) at 10 MHz. Noise bench at every corner.
+     - The noise rows are judged on the transistors' own .noise, so no factor is assumed in
+       any figure.
+     - ``make device-noise``; noise bench at every corner.
    * - R4
      - A short nfet_01v8 output pair adds about 2 nV/rtHz of flicker noise at the input.
      - serious
      - Output pair is nfet_01v8_lvt, W/L 32/0.3.
-     - ``make device-noise``: flicker is 2.1 % to 2.7 % of the output device's drain noise
-       at 10 MHz. full_nv is 2.16 nV/rtHz at slow_hot and 2.29 at fast_hot.
+     - ``make device-noise``; noise bench at slow_hot and fast_hot.
    * - R5
      - The core node had no room for Cc, and slow_hot fell to 401 MHz.
      - serious
      - Slow CM loop with Cc of 0.39 pF.
-     - Gain bench at slow_hot: bw_min_mhz 592.7 (schematic). The extracted core is still
-       to come, see signoff/pending.
+     - Gain bench (bw_min_mhz) at every corner on the extracted core.
    * - R6
-     - The tail node was budgeted with the typical VGS; a 0.15 um input device leaves the
-       tails in triode at slow_cold.
+     - The tail node was budgeted with the typical VGS, and a 0.15 um input device leaves
+       the tails in triode at slow_cold.
      - serious
-     - Input length 0.5 um, tails at about 1 uA/um (VDSAT 57 mV at slow_cold).
-     - Headroom bench at slow_cold: segment tails 165.4 mV, figure 86.6 mV (set by the
-       output-stage tail).
+     - Input length 0.35 um, tails at about 1 uA/um.
+     - Headroom bench at slow_cold (locked headroom row) and at every corner
+       (signal_headroom).
    * - R7
-     - ``@m[vdsat]`` cannot be probed on an extracted netlist, so a probing headroom bench
-       fails once the core is drawn.
+     - ``@m[vdsat]`` cannot be probed on an extracted netlist.
      - serious
      - Command bench that reads node voltages by schematic net name (flattened names
-       accepted) and evaluates VDSAT in one-device decks.
-     - tests/test_headroom.py (triode tail gives a negative margin, a missing net fails);
-       agreement with ``@m[vdsat]`` within 0.01 mV at slow_cold (headroom crosscheck note).
+       accepted) and evaluates VDSAT and drain current in one-device decks.
+     - tests/test_headroom.py; the headroom crosscheck note.
    * - R8
      - The output stage hides CM errors at xp and xn from an output-only common-mode row.
      - serious
      - cm_shift_mv takes the larger shift of the core output and the IP output.
-     - Function bench at every corner, tests/test_function_post.py: 2.5 mV (slow_cold) to
-       3.4 mV (slow_hot), set by the core output; the IP output moves 0.2 mV at typical.
+     - Function bench at every corner; tests/test_function_post.py.
 
-Common-mode loop margins (``signoff sim signoff/thovra.toml cmloop --corner C`` for each
-corner C, schematic):
-
-=========  ==============  ==============  ===============  ===========
-Corner     Code 0 (mute)   Code 1          Code 15          Lowest 1-15
-=========  ==============  ==============  ===============  ===========
-typical    81.1 deg        83.0 deg        85.5 deg         83.0 deg
-slow_cold  82.4 deg        83.9 deg        86.0 deg         83.9 deg
-slow_hot   82.1 deg        83.8 deg        86.1 deg         83.8 deg
-fast_hot   79.9 deg        82.2 deg        85.0 deg         82.2 deg
-=========  ==============  ==============  ===============  ===========
-
-Minor findings
---------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - Failing case
-     - Fix or reason for none
-     - Covered by
-   * - A code step recharges up to fifteen pairs of cascode gates from vcas.
-     - 10.4 pF of MIM on vcas (four 36 um squares); the function bench waits after each step.
-     - Function bench at every corner.
-   * - vgp is internal, so the top netlist has no place for a loop probe.
-     - The cmloop deck wires the leaf blocks itself, with Cc on the core side of the break.
-     - cmloop bench.
-   * - A model with only the input-pair terms misses the transistors by about 2 dB.
-     - The model is not built yet.
-     - Listed in signoff/pending (model, model_agreement).
-   * - The limiting-amplifier stand-in adds about 1 mA if fed from vdd.
-     - Every bench feeds it from its own source.
-     - Power bench: 8.8 mW at typical.
-   * - 0.25 dB of compression needs 34 R_L of output resistance per side.
-     - Not met by the first cut. The pfet sources (L 0.5 um) give about 6 kohm at code 15,
-       which is 33 R_L, and the systematic step error is 0.25 dB at typical.
-     - Steps bench: 0.39 dB worst of 30 samples against the 0.5 dB row; the 0.25 dB
-       stretch row is missed.
-   * - The output common mode moves over the corners.
-     - None needed: 1.62 V at typical and 1.53 V at slow_cold (operating point).
-     - Function bench reads it at every corner.
-   * - The worst noise corner may be fast_hot rather than slow_hot.
-     - Both are in the corner set.
-     - Noise bench: fast_hot is the worst, 2.29 nV/rtHz.
-   * - Gate resistance stays under 0.2 nV/rtHz only with short fingers.
-     - Input devices are 32 fingers of 2 um, contacted at one end.
-     - Finger geometry in ip/segment.spice; the model's gate-resistance term is not built yet.
-   * - Under a layout fault only labelled nets can be probed.
-     - The layout fault will aim at a port-only bench.
-     - Listed in signoff/pending (faults).
-   * - A tap on the wrong CMFB input makes the loop positive.
-     - The tap drives xm1, whose current reaches vgp through one mirror (xm4 to xm5).
-     - cmloop post script fails on a negative DC loop gain; 74 dB to 81 dB of positive
-       loop gain at every code and corner.
+The plan's minor findings (vcas decoupling, the loop probe, the model's terms, the
+stand-in's supply, 34 R_L of output resistance, the output common mode over corners, the
+worst noise corner, short gate fingers, probing under a layout fault, the CMFB input
+polarity) are answered as before: the vcas line carries at least 10 pF, the cmloop deck
+breaks the loop at the CMFB output, the stand-in has its own supply in every bench, the
+cmloop post script fails a loop with negative DC gain, and the layout fault aims at LVS.
+The model is not built yet (signoff/pending).
 
 Second reading of the plan
 --------------------------
@@ -143,7 +91,150 @@ Second reading of the plan
    * - Signal polarity between blocks was undefined, and every gain row is a magnitude,
        so an amplifier with inverted output would pass every row.
      - The polarity is stated in the README's ports table: a rising inp lowers xp and
-       raises outp. The input device on inp drains to xp, and the output device gated by xp
-       drives outp.
+       raises outp.
      - Function bench post script fails when outp - outn does not follow inp - inn, with a
        test of an inverted record.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - vcas came from a ground-referenced diode stack, so the input pair kept 40 mV of
+       VDS - VDSAT at ff, 85 C, 1.71 V and was in triode at an input common mode of 1.0 V at
+       fast_hot (full gain 11.0 dB).
+     - serious
+     - The bias senses (inp + inn)/2 through two 100 kohm res_high_po resistors and sets
+       vcas with a replica loop, an input-device slice and an on-cascode slice, so that the
+       input drains sit a fixed 0.23 V above the tail node. vcmref rose to 3/5 of vdd to give
+       the cascodes room.
+     - Rows signal_headroom (every judged device, 16 codes, every corner) and
+       full_gain_input_cm (input common mode 0.8 V and 1.0 V, every corner).
+   * - C2
+     - The distribution mirror's cascode was in triode, the segment tails gave 229 uA and
+       moved 7 % over the input common-mode range, and the output tail gave 0.80 mA to 0.90 mA.
+     - serious
+     - Every reference device's drain is held at the voltage of the drains it copies to (the
+       tail node, the keepers' drain, the output tail), the mirror cascode has a gate of its
+       own and the pfet mirror is cascoded. The CMFB tail moved to the keepers' 2 um line
+       (doc/failure_cmfb_tail_drain.rst).
+     - Row tail_currents (input common mode 0.8 V and 1.0 V, every corner), from the
+       headroom bench's one-device drain currents.
+   * - C3
+     - The step law missed 0.5 dB at ff, 85 C with 30 mismatch samples, because the pfet
+       sources gave only about 33 R_L of output resistance at code 15.
+     - serious
+     - Load sources of 720/1 um with 50 ohm of res_high_po degeneration each, and steering
+       cascodes of 8/0.25 um. The input drain voltage of C1 raised the cascoded segments'
+       output resistance by about 50 times.
+     - Rows step_error_systematic (no mismatch, every corner) and step_error_fast_hot
+       (30 samples at fast_hot), beside the locked step rows at typical.
+   * - C4
+     - At the step from code 7 to 8 the core common mode fell 363 mV and the differential
+       output jumped 9.6 mV with zero input, because the load current stepped by 1 mA a side
+       in a 1 ns pin edge.
+     - serious
+     - A cascode-gate driver of its own (ip/steer_driver.spice) moves each segment's on and
+       off gates as one complementary low-swing ramp near vcas, so the segment current
+       commutates over tens of nanoseconds.
+     - Glitch bench, rows step_glitch_cm and step_glitch_diff at every corner.
+   * - C5
+     - The vbn filter saw 12.8 pF of tail gates through 20 kohm, so the bias settled with a
+       0.3 us time constant and the function bench held mute for 4.4 us.
+     - serious
+     - 3 kohm filter. The function bench's mute window now ends 1 us after the ramp.
+     - Startup bench, row startup at every corner (ramps of 10 ns, 1 us and 100 us and a
+       forced zero-current state); function bench.
+
+Minor findings of the first cut:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - The start-up branch released at vcas of 0.78 V at slow_cold.
+     - The old branch is gone. A clamp from iref to the reference gate carries the reference
+       current while the tail gates charge (doc/failure_bias_forced_restart.rst).
+     - Startup bench, forced zero-current case at every corner.
+   * - Only 55 % of the full-gain noise came from the input pairs.
+     - Input devices of 96/0.35 um in 48 fingers (gm/ID near 20), keepers of 24/2 um in
+       strong inversion, degenerated load sources.
+     - Noise bench at every corner.
+   * - The datasheet must state compression at codes 1 and 15, supply rejection and
+       output offset.
+     - Not built yet; they belong to the datasheet.
+     - signoff/pending (datasheet).
+   * - bias xm4, xm5 and xm9 carried junction values copied from another width.
+     - Every bias device's junctions recomputed from its finger width.
+     - Reading of ip/bias.spice.
+   * - The cmloop deck wired the transconductor and load itself, so it would keep the
+       schematic once the core is drawn.
+     - It instantiates the core as the top level does.
+     - benches/cmloop.sp.
+   * - Scratch decks without the start-up file's ``ngbehavior=hsa`` disagree with signoff.
+     - Every script of the project runs ngspice through tools/spice.py, which writes the same
+       settings.
+     - tests/test_tables.py, tests/test_benches.py.
+   * - The headroom reader kept ``$`` comments.
+     - ``$`` and ``;`` end-of-line comments are dropped.
+     - tests/test_headroom.py.
+   * - Three ngspice runners and two wrdata readers did the same job, and the small-signal
+       decks shared 25 lines by copy.
+     - One runner and one reader in tools/spice.py, one include (benches/ac_setup.spice).
+     - tests/test_function_post.py, tests/test_cmloop_post.py, tests/test_benches.py.
+   * - Some tests asserted only a return code, and generated records were committed.
+     - The tests assert each failure's message and build their records in the test.
+     - tests/.
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Rebuilding the distribution mirror would not mend the segment tails, whose error
+       came from their own drain voltage.
+     - serious
+     - The reference device's drain is held at the replica tail-node voltage by an
+       input-device slice gated by the sensed common mode (doc/failure_bias_reference_drains.rst).
+     - Row tail_currents.
+   * - V2
+     - Slewing rail-to-rail gates does not slew the current, and the two-inverter chain
+       leaves the turning-on segments behind the turning-off ones.
+     - serious
+     - Complementary low-swing gate ramps from one driver per segment, landing on vcas
+       (doc/failure_gate_ramp_settling.rst).
+     - Glitch bench.
+   * - V3
+     - Degeneration for 0.15 dB does not fit under vgp at slow_cold.
+     - serious
+     - 50 ohm a side, with longer sources for the rest.
+     - Headroom bench (CMFB sink margin), step_error_systematic.
+   * - V4
+     - The noise revision's bandwidth fails at slow_hot.
+     - serious
+     - R_L kept at the first cut's value; the gain stays split as before.
+     - Gain bench at slow_hot on the extracted core.
+   * - V5
+     - A higher vcmref puts the CMFB input pair in triode at slow_cold.
+     - moderate
+     - pfet_01v8_lvt mirror loads in the CMFB.
+     - signal_headroom (CMFB devices are judged).

@@ -66,14 +66,14 @@ xm25 vbo vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 
 
 * CASCODE BIAS
 * xm16, an input-device slice at the input's density, holds u at the tail-node voltage.
-* The loop then sets vcas so that the on-cascode slice xm19 and xr11 put sr 0.22 V above
+* The loop then sets vcas so that the on-cascode slice xm19 and xr11 put sr about 0.19 V above
 * u, which is the input pair's drain-source voltage. The pass device xm20 supplies the
 * gate drivers, so vcas holds its value under their load.
 xm16 z vcm u vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xm17 u vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=0.5 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16
 xm18 z vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 xm19 vcas vcas sr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr11 sr u vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+xr11 sr u vss sky130_fd_pr__res_high_po w=0.35 l=10.5
 xm20 vcas z vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 * Miller capacitor with a series resistor, whose zero near 15 MHz adds about 10 degrees
 xc7 vcas zc sky130_fd_pr__cap_mim_m3_1 w=25 l=25
