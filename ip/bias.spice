@@ -47,7 +47,7 @@ xm21 vbc vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 p
 * vbk, which keeps xm27 saturated; xm28 carries that shift.
 xm14 p14 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=37 l=0.5 nf=4 ad=5.365 as=8.047 pd=38.16 ps=57.24
 xm22 k vbc p14 vdd sky130_fd_pr__pfet_01v8 w=37 l=0.5 nf=4 ad=5.365 as=8.047 pd=38.16 ps=57.24
-xm27 k vcas sk vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm27 k vcas sk vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm15 sk vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xr13 k vbk vss sky130_fd_pr__res_high_po w=0.35 l=180
 xc9 k vbk sky130_fd_pr__cap_mim_m3_1 w=12 l=12
