@@ -12,3 +12,5 @@ Fix
 ---
 
 A start-up branch in the bias block: a weak always-on pfet (xm11) pulls node st high while vcas is low, and xm12 then pulls vbp down so that the pfet mirror charges vcas. Once vcas passes about 0.6 V, xm13 pulls st to ground and xm12 turns off. The static cost is the trickle of xm11, well under 1 uA. The amplifier now reaches its operating point within the 1 us supply ramp at typical, slow_cold and fast_hot (scratch transients, schematic), and the function bench starts every corner from a supply ramp.
+
+The revised bias block no longer has this loop or this branch. Its reference is fed by iref alone, and a clamp from iref to the reference gate carries the reference current while the tail gates charge (doc/failure_bias_forced_restart.rst).

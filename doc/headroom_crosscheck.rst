@@ -1,89 +1,53 @@
 Headroom bench crosscheck
 =========================
 
-The headroom bench (``benches/headroom.py``) reports the least VDS - VDSAT of the
-segment tails, the output-stage and CMFB tails, the keeper sinks and the conducting
-steering cascodes over the sixteen pin codes. It solves the whole circuit at each code, reads the node voltages by
-schematic net name, and then evaluates VDSAT of each device in a one-device deck of the
-same size at the same VGS, VDS and VBS. Because it never probes ``@m`` parameters in the
-whole circuit, it works on an extracted netlist too. We checked it against
-``@m[vdsat]`` probes in a whole-circuit run of the schematic.
+The headroom bench (``benches/headroom.py``) solves the whole circuit at each of the
+sixteen pin codes, reads the node voltages by schematic net name, and evaluates VDSAT and
+drain current of every judged device in a one-device deck of the same size at the same
+VGS, VDS and VBS. It prints three saturation figures and one current figure:
 
-Only the schematic was run. No segment layout exists yet, so no extracted netlist was
-checked.
+- ``margin_min_mv``, the locked figure: segment, CMFB and output-stage tails, keepers and
+  the conducting steering cascodes;
+- ``cmfb_margin_mv``: the CMFB output sink that sets the floor of vgp;
+- ``signal_margin_min_mv``: every transistor except those listed as exempt in the bench,
+  with the reason for each (start-up clamp, pin inverter and switches of the cascode-gate
+  driver, the driver's limiters and off-level clamps);
+- ``tail_error_pct``: the largest deviation of a segment tail, keeper, CMFB tail or output
+  tail from its target current.
+
+Because it never probes ``@m`` parameters in the whole circuit, it works on an extracted
+netlist too.
 
 What was run
 ------------
 
-The bench through signoff at both corners:
+The bench through signoff at slow_cold, then the same header and netlist with the
+bench's ``--probe`` option, which also saves ``@m[vdsat]`` in the whole-circuit runs and
+compares every device and code with the one-device value. The start-up file was the one
+that signoff writes (``ng_nomodcheck``, ``ngbehavior=hsa``), passed through
+``SPICE_USERINIT_DIR``:
 
 .. code-block:: sh
 
-   signoff sim signoff/thovra.toml headroom --corner slow_cold
-   signoff sim signoff/thovra.toml headroom --corner typical
+   signoff sim signoff/thovra.toml headroom --corner slow_cold --at vcm=0.9
+   SPICE_USERINIT_DIR=INIT SIGNOFF_HEADER=header.spice SIGNOFF_NETLIST=cells.spice \
+       SIGNOFF_DIR=. SIGNOFF_VCM=0.9 python3 benches/headroom.py --probe
 
-The probe deck ``tests/cases/headroom/probe.sp`` was then run in each corner's run folder,
-so that it uses the same ``header.spice`` and the start-up file that signoff writes for
-ngspice (``ng_nomodcheck``, ``ngbehavior=hsa``, and the project root on the source path):
-
-.. code-block:: sh
-
-   ROOT=$(git rev-parse --show-toplevel)
-   cd $ROOT/build/signoff/thovra.sim.headroom/spec/headroom/slow_cold
-   SPICE_USERINIT_DIR=$ROOT/build/signoff/thovra.sim.headroom/spice \
-       ngspice -b $ROOT/tests/cases/headroom/probe.sp
-
-The probe deck is written independently of the bench. It steps the pins through the
-sixteen codes with ``alter`` and judges a steering cascode as conducting from its own
-gate voltage (``gon`` or ``goff`` above half the supply), not from the pin code.
-
-We also ran the bench with ``--probe`` at slow_cold, which saves ``@m[vdsat]`` in its own
-whole-circuit runs and compares every device and code with the one-device value.
+Only the schematic was run this way. Device parameters cannot be probed in the extracted
+core, which is the reason for the one-device method.
 
 Results
 -------
 
-The first runs covered the segment tails, keepers and cascodes only:
-
-=============  ==================  ===============  ================  ===============
-Corner         Bench margin (mV)   Probe deck (mV)  Bench CMFB (mV)   Probe CMFB (mV)
-=============  ==================  ===============  ================  ===============
-slow_cold      165.39              165.394          280.92            280.924
-typical        199.46              199.46           448.26            448.257
-=============  ==================  ===============  ================  ===============
-
-The two methods agree within 0.01 mV at both corners, well inside the 5 mV allowed.
-The ``--probe`` run found no difference between the one-device VDSAT and the
-in-circuit VDSAT above 0.001 mV over all 768 device and code points.
-
-The output-stage tail (xout xm3, 56.7 mV at slow_cold) and the CMFB tail (xcmfb xm3,
-217.6 mV) were then added to the device set, and the output tail was widened from
-120 um to 240 um. The bench was rerun at slow_cold (``signoff sim
-signoff/thovra.toml headroom --corner slow_cold``), and once more with ``--probe`` on
-the same header and netlist. Both give 86.55 mV, with no VDSAT difference above
-0.001 mV. The probe deck in tests/cases/headroom covers only the segment devices and was
-not rerun.
-
-============================  ============  ==========
-Group at slow_cold            Least (mV)    Worst code
-============================  ============  ==========
-Tails (output-stage xm3)      86.6          15
-Keeper sinks (xgm xm2, xm4)   540.6         15
-On cascodes (xm4, xm5)        238.6         15
-Off cascodes (xm6, xm7)       967.0         14
-CMFB output sink (xcmfb xm9)  280.9         15
-============================  ============  ==========
-
-The segment tails stay at 165.4 mV, and their margin hardly moves with the code
-(165.9 mV in mute), because the tail node follows the input common mode.
+Both methods give 116.63 mV for the locked figure and 88.84 mV for the CMFB sink and the
+signal-path figure. The largest difference between the one-device VDSAT and the in-circuit
+VDSAT over every judged device and code was below 0.001 mV.
 
 Notes
 -----
 
-* The figures depend on the start-up file. The same bench at slow_cold in plain
-  ngspice, without ``ngbehavior=hsa``, gives 173.79 mV instead of 165.39 mV, so any deck
-  run by hand must use the start-up file that signoff writes.
-* An earlier bias block with a start-up pfet of W 0.42 um and L 20 um could not be
-  solved in plain ngspice at the slow corners. That size falls in a model bin whose Pclm
-  is negative at ss, and the BSIM4 parameter check treats it as fatal. The present
-  start-up branch uses L 10 um and runs with or without the check.
+* The figures depend on the start-up file. Without ``ng_nomodcheck`` the kit's models stop
+  with ``Pclm is not positive`` for some bins at ss, and without ``ngbehavior=hsa`` the
+  first cut's segment tails read 173.79 mV instead of 165.39 mV, so any deck run by hand
+  must use the start-up file that signoff writes. The project's scripts write it through
+  tools/spice.py.
