@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup tables device-noise sim sim-all test check
+.PHONY: setup tables device-noise layout plots-layout sim sim-all test check
 
 # SETUP
 setup: build/setup.done
@@ -19,6 +19,13 @@ tables: setup
 device-noise: setup
 	$(PYTHON) tools/device_noise.py
 
+# LAYOUT
+layout: setup
+	$(PYTHON) layout/core.py
+
+plots-layout: layout
+	$(PYTHON) layout/plot.py
+
 # MAIN JOB
 sim: setup
 	$(SIGNOFF) sim signoff/thovra.toml function --corner typical
@@ -32,7 +39,7 @@ sim-all: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	for config in $(CONFIGS); do $(SIGNOFF) run -v $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -3,8 +3,8 @@
 
 * GAIN RESISTOR
 * two 180 ohm halves; the centre tap senses the output common mode
-xr1 xp tap vss sky130_fd_pr__res_high_po w=5.73 l=1.88
-xr2 tap xn vss sky130_fd_pr__res_high_po w=5.73 l=1.88
+xr1 xp tap vss sky130_fd_pr__res_high_po w=5.73 l=1.5
+xr2 tap xn vss sky130_fd_pr__res_high_po w=5.73 l=1.5
 
 * CURRENT SOURCES
 * 2.03 mA at code 15 and 0.15 mA in mute; L 1 for the output resistance that the step law
@@ -13,12 +13,12 @@ xm1 xp vgp sp vdd sky130_fd_pr__pfet_01v8 w=720 l=1 nf=48 ad=104.4 as=108.75 pd=
 xm2 xn vgp sn vdd sky130_fd_pr__pfet_01v8 w=720 l=1 nf=48 ad=104.4 as=108.75 pd=733.92 ps=764.5
 
 * DEGENERATION
-* Two 101 ohm units a side raise the sources' output resistance by 1 + gm Rs, about 1.6 at
+* Two 102 ohm units a side raise the sources' output resistance by 1 + gm Rs, about 1.6 at
 * code 15. More would push vgp under the CMFB sink's floor at slow_cold.
-xr3 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xr4 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xr5 vdd sn vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xr6 vdd sn vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xr3 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xr4 vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xr5 vdd sn vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xr6 vdd sn vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * MILLER CAPACITORS
 * 0.39 pF each sets the common-mode loop near 20 MHz

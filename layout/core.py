@@ -1,0 +1,670 @@
+import math
+import os
+import pathlib
+import subprocess
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "gds"
+
+# DEVICES
+# Sizes as in ip/segment.spice, ip/steer_driver.spice, ip/transconductor.spice and ip/load.spice.
+# Widths are per finger, so w here is the netlist's w over nf.
+NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+RES = "sky130_fd_pr__res_high_po_5p73"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+ONE_SIDE = dict(topc=1, botc=0, viagb=100)  # gates contacted on top, ring on metal along its bottom
+DEVICES = {
+    "pair": (NFET_LVT, dict(w=2, l=0.35, nf=96, **ONE_SIDE)),  # both input devices, 48 fingers each
+    "tail": (NFET_LVT, dict(w=12, l=0.5, nf=20, **ONE_SIDE)),
+    "cascode": (NFET_LVT, dict(w=8, l=0.25, nf=2, viagb=100)),  # on and off cascode of one side
+    "inverter_p": (PFET, dict(w=0.42, l=0.15, nf=1, **ONE_SIDE)),
+    "inverter_n": (NFET, dict(w=0.42, l=0.15, nf=1, **ONE_SIDE)),
+    "pull": (NFET_LVT, dict(w=0.42, l=0.15, nf=1, **ONE_SIDE)),
+    "sink": (NFET_LVT, dict(w=1.5, l=1, nf=1, **ONE_SIDE)),
+    "switch": (PFET, dict(w=2, l=0.15, nf=1, **ONE_SIDE)),
+    "limiter": (PFET_LVT, dict(w=4, l=0.5, nf=3, **ONE_SIDE)),
+    "limiter_bias": (PFET_LVT, dict(w=4, l=0.5, nf=1, **ONE_SIDE)),
+    "clamp": (NFET_LVT, dict(w=2, l=0.15, nf=1, **ONE_SIDE)),
+    "ramp": (MIM, dict(w=12, l=12)),
+    "keeper_cascode": (NFET_LVT, dict(w=6, l=0.15, nf=2, **ONE_SIDE)),
+    "keeper_sink": (NFET_LVT, dict(w=2, l=2, nf=12, **ONE_SIDE)),
+    "source": (PFET, dict(w=15, l=1, nf=48, **ONE_SIDE)),
+    "resistor": (RES, dict(l=1.5, viagb=100)),  # one 158 ohm half of R_L
+    "degeneration": (RES, dict(l=0.51, viagb=100)),  # two in parallel under each source
+    "miller": (MIM, dict(w=14, l=14)),
+}
+
+# Common-centroid order of the fifteen segments by gain pin (8 is g3, 4 g2, 2 g1, 1 g0)
+ORDER = [8, 4, 8, 2, 8, 4, 8, 1, 8, 4, 8, 2, 8, 4, 8]
+GAIN_PIN = {1: "g0", 2: "g1", 4: "g2", 8: "g3"}
+PAIR_GROUPS = "ABBA"  # input fingers: A is inp (drain dp), B is inn (drain dn)
+
+PITCH = 70.0  # segment pitch
+SEGMENTS = len(ORDER) + 2  # a dummy at each end
+
+# LAYERS
+LAYER = {
+    "nwell": (64, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "diff": (65, 20),
+}
+LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
+
+STRAP = 0.28  # m2 strap height
+STUB = 0.4  # m3 stub width
+TRACK = 0.5  # m4 track width
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# KIT CELLS
+def make_cells():
+    OUT.mkdir(parents=True, exist_ok=True)
+    with open(OUT / "cells.txt", "w") as listing:
+        for name, (generator, parameters) in DEVICES.items():
+            words = " ".join(f"{key} {value}" for key, value in parameters.items())
+            listing.write(f"{name} {generator} {words}\n")
+    rcfile = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "layout/cells.tcl"],
+                         cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if run.returncode != 0 or "cells: 0 problems" not in run.stdout:
+        raise SystemExit(run.stdout + run.stderr)
+    library = gdstk.read_gds(str(OUT / "cells.gds"))
+    return {cell.name: cell for cell in library.cells}
+
+
+def boxes(cell, layer):
+    return [tuple(snap(v) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
+            for p in cell.polygons if (p.layer, p.datatype) == layer]
+
+
+class Device:
+    """Terminal geometry of one generated cell, in the cell's own coordinates."""
+
+    def __init__(self, name, cell):
+        self.name = name
+        self.cell = cell
+        flat = cell.copy(name + "_flat").flatten()
+        (self.x0, self.y0), (self.x1, self.y1) = flat.bounding_box()
+        metal = boxes(flat, LAYER["m1"])
+        diff = boxes(flat, LAYER["diff"])
+        self.ring = [b for b in metal if b[1] < -0.1 and b[3] < 0.2]
+        if diff:
+            _, self.dy0, _, self.dy1 = diff[0]
+            self.strips = sorted((b for b in metal if b[1] >= self.dy0 - 0.01 and b[3] <= self.dy1 + 0.01
+                                  and b[3] - b[1] > 0.5 * (self.dy1 - self.dy0)), key=lambda b: b[0])
+            centres = [(s[0] + s[2]) / 2 for s in self.strips]
+            gates = [(a + b) / 2 for a, b in zip(centres, centres[1:])]
+            self.pads = []
+            for b in metal:
+                if b in self.ring or b in self.strips:
+                    continue
+                middle = (b[0] + b[2]) / 2
+                index = min(range(len(gates)), key=lambda i: abs(gates[i] - middle))
+                self.pads.append((index, "top" if b[1] > self.dy1 else "bottom", b))
+        else:
+            self.terminals = sorted((b for b in metal if b not in self.ring), key=lambda b: b[1])
+            self.plates = boxes(flat, LAYER["m4"])
+
+
+# DRAWING
+class Drawing:
+    def __init__(self, devices):
+        self.cell = gdstk.Cell("core")
+        self.devices = devices
+        self.stubs = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=LAYER[layer][0], datatype=LAYER[layer][1]))
+
+    def centred(self, layer, x, y, width, height):
+        x, y = snap(x), snap(y)
+        self.rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def via1(self, x, y, vertical=True):
+        self.centred("via1", x, y, 0.15, 0.15)
+        self.centred("m1", x, y, *((0.26, 0.32) if vertical else (0.32, 0.26)))
+        self.centred("m2", x, y, 0.32, 0.26)
+
+    def via2(self, x, y):
+        self.centred("via2", x, y, 0.2, 0.2)
+        self.centred("m2", x, y, 0.37, 0.28)
+        self.centred("m3", x, y, STUB, STUB)
+
+    def via3(self, x, y):
+        self.centred("via3", x, y, 0.2, 0.2)
+        self.centred("m3", x, y, STUB, 0.38)
+        self.centred("m4", x, y, 0.33, 0.33)
+
+    def stack(self, x, y):
+        """m2 up to m4 at one point."""
+        self.via2(x, y)
+        self.centred("m3", x, y, 0.5, 0.5)
+        self.via3(x, y)
+
+    def stub(self, x, y0, y1, top="m4", bottom="m2"):
+        """Vertical m3 from a strap or track at y0 to one at y1."""
+        self.stubs.append((x, min(y0, y1), max(y0, y1)))
+        self.rect("m3", x - STUB / 2, min(y0, y1) - 0.2, x + STUB / 2, max(y0, y1) + 0.2)
+        for y, layer in ((y0, bottom), (y1, top)):
+            (self.via2 if layer == "m2" else self.via3)(x, y)
+
+    def strap(self, x0, x1, y):
+        self.rect("m2", x0, y - STRAP / 2, x1, y + STRAP / 2)
+
+    def track(self, x0, x1, y, width=TRACK):
+        self.rect("m4", x0, y - width / 2, x1, y + width / 2)
+
+    def label(self, text, layer, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+        self.centred(layer, x, y, 0.3, 0.3)
+        self.cell.add(gdstk.rectangle((snap(x - 0.15), snap(y - 0.15)), (snap(x + 0.15), snap(y + 0.15)),
+                                      layer=PIN[layer][0], datatype=PIN[layer][1]))
+
+    def name(self, text, layer, x, y):
+        """A text label with no pin shape, so that the extracted net keeps its schematic name."""
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+    def place(self, key, x, y, mirror=False):
+        """Puts a device with its bounding box's left edge at x and its ring's centre line at y."""
+        device = self.devices[key]
+        if mirror:
+            origin = (snap(x + device.x1), snap(y))
+            self.cell.add(gdstk.Reference(device.cell, origin, rotation=math.pi, x_reflection=True))
+        else:
+            origin = (snap(x - device.x0), snap(y))
+            self.cell.add(gdstk.Reference(device.cell, origin))
+        return Placed(self, device, origin, mirror)
+
+
+class Placed:
+    """A placed device: its terminals in core coordinates and its straps."""
+
+    def __init__(self, drawing, device, origin, mirror):
+        self.drawing = drawing
+        self.device = device
+        self.origin = origin
+        self.mirror = mirror
+
+    def x(self, x):
+        return self.origin[0] - x if self.mirror else self.origin[0] + x
+
+    def y(self, y):
+        return self.origin[1] + y
+
+    def box(self, b):
+        x0, x1 = sorted((self.x(b[0]), self.x(b[2])))
+        return x0, self.y(b[1]), x1, self.y(b[3])
+
+    def strip_x(self, index):
+        s = self.device.strips[index]
+        return self.x((s[0] + s[2]) / 2)
+
+    def straps(self, nets, rows, extend=None):
+        """One m2 strap per net across the strips, at the heights in rows (net: y), with a via on each strip."""
+        extend = extend or {}
+        spans = {}
+        for index, net in enumerate(nets):
+            if net is None:
+                continue
+            x = self.strip_x(index)
+            self.drawing.via1(x, rows[net])
+            spans.setdefault(net, []).append(x)
+        for net, xs in spans.items():
+            xs = xs + list(extend.get(net, []))
+            self.drawing.strap(min(xs) - 0.3, max(xs) + 0.3, rows[net])
+        return spans
+
+    def gates(self, nets, levels, extend=None):
+        """Gate pads to m2 straps, each net's strap on the pads or the given distance further out."""
+        extend = extend or {}
+        spans = {}
+        for index, side, b in self.device.pads:
+            net = nets[index]
+            if net is None:
+                continue
+            x0, y0, x1, y1 = self.box(b)
+            x = (x0 + x1) / 2
+            outward = 1 if side == "top" else -1
+            inner = y0 if side == "top" else y1
+            y = inner + outward * (0.16 + levels[net])
+            self.drawing.rect("m1", x - 0.13, inner, x + 0.13, y + outward * 0.16)
+            self.drawing.via1(x, y)
+            spans.setdefault((net, side), (y, []))[1].append(x)
+        for (net, side), (y, xs) in spans.items():
+            xs = xs + list(extend.get(net, []))
+            self.drawing.strap(min(xs) - 0.3, max(xs) + 0.3, y)
+        return {key: y for key, (y, xs) in spans.items()}
+
+    def ring_vias(self, xs):
+        """Vias from the ring's bottom side up to a track along its centre line."""
+        y = self.y(0)
+        for x in xs:
+            self.drawing.via1(x, y, vertical=False)
+            self.drawing.stack(x, y)
+        return y
+
+    def left(self):
+        return self.x(self.device.x1) if self.mirror else self.x(self.device.x0)
+
+    def right(self):
+        return self.x(self.device.x0) if self.mirror else self.x(self.device.x1)
+
+
+# SEGMENT FLOOR PLAN
+# Heights in a segment, from its bottom edge: ring centre lines of the three device rows,
+# strap rows over the diffusions, and the m4 tracks that run the length of the row.
+TAIL_RING, PAIR_RING, CASCODE_RING = 1.0, 15.1, 19.6
+TAIL_ROWS = {"vss": 2.5, "tail": 12.0}
+PAIR_ROWS = {"tail": 15.85, "dp": 16.575, "dn": 17.3}
+CASCODE_ROWS = {"dp": 21.0, "vdd": 24.4, "xp": 27.8, "xn": 27.8, "dn": 21.0}
+VBN = 13.795  # the tail's gate strap
+RAMP_Y = 3.3  # bottom of the ramp capacitors, beside the tail
+RAMP_EXITS = (17.5, 18.5)  # m4 from the top and bottom plates, 1.34 um clear of the capacitor for m3
+TRACKS = {
+    "vdd": 24.4, "goff": 29.6, "gon": 30.4, "gb": 31.2, "sn": 32.0, "pon": 32.8, "poff": 33.6, "pb": 34.4,
+    "vcas": 35.2, "g0": 36.0, "g1": 36.8, "g2": 37.6, "g3": 38.4, "xp": 43.0, "xn": 49.0,
+}
+INPUT_SPACING = 1.2  # between the two input straps, whose coupling counts twice
+VSS_TRACKS = [(0.5, 2.8), (19.35, 19.85)]
+LOCAL = {"goff", "gon", "gb", "sn", "pon", "poff", "pb"}  # tracks that stay within their segment
+SHORT = {"xp", "xn"}  # tracks that end at their last stub, to keep the output capacitance down
+
+# CASCODE GATE DRIVER
+# Devices left to right in the zones beside the cascodes: cell, strip nets, gate net.
+# The p-channel devices of a zone share one n-well, whose tie takes the place marked None.
+DRIVER = {
+    -1: [("inverter_p", ["vdd", "gb"], "g"), ("switch", ["pon", "vcas"], "gb"),
+         ("limiter", ["pon", "gon", "pon", "gon"], "pb"), None,
+         ("inverter_n", ["vss", "gb"], "g"), ("sink", ["sn", "vss"], "vbn"), ("pull", ["gon", "sn"], "gb"),
+         ("clamp", ["vcas", "gon"], "vcas")],
+    1: [("clamp", ["vcas", "goff"], "vcas"), ("pull", ["goff", "sn"], "g"), ("sink", ["pb", "vss"], "vbn"), None,
+        ("switch", ["poff", "vcas"], "g"), ("limiter", ["poff", "goff", "poff", "goff"], "pb"),
+        ("limiter_bias", ["vcas", "pb"], "pb")],
+}
+RAMP = {-1: "gon", 1: "goff"}  # top plates; the bottom plates go to vcas
+GAP = 0.7  # between driver devices
+
+
+def pair_nets(vss=False):
+    """Strip and gate nets of the interdigitated pair, fingers grouped as in PAIR_GROUPS."""
+    fingers = DEVICES["pair"][1]["nf"]
+    group = fingers // len(PAIR_GROUPS)
+    owner = [PAIR_GROUPS[i // group] for i in range(fingers)]
+    if vss:
+        return ["vss"] * (fingers + 1), ["vss"] * fingers
+    strips = ["tail" if i % 2 == 0 else ("dp" if owner[i - 1] == "A" else "dn") for i in range(fingers + 1)]
+    gates = ["inp" if side == "A" else "inn" for side in owner]
+    return strips, gates
+
+
+def target(net, gain):
+    """Track height and via layer that a driver stub ends on."""
+    if net == "vss":
+        return CASCODE_RING, "m4"
+    if net == "vbn":
+        return VBN, "m2"
+    return TRACKS[gain if net == "g" else net], "m4"
+
+
+def driver_device(d, key, x, strips, gate, gain):
+    """One driver device with its left edge at x, and its stubs: first net, gate, second net."""
+    device = d.place(key, x, CASCODE_RING)
+    first, second = strips[0], strips[1]
+    left, right = device.left(), device.right()
+    columns = {first: left + 0.1, "gate": (left + right) / 2, second: right - 0.1}
+    low, high = device.device.dy0, device.device.dy1
+    if high - low < 1.0:
+        # Too short for two strap rows: each strip escapes sideways on m1 to its via.
+        y = device.y((low + high) / 2)
+        for index, step in ((0, -0.55), (1, 0.55)):
+            xs = device.strip_x(index)
+            d.rect("m1", xs, y - 0.13, xs + step, y + 0.13)
+            d.via1(xs + step, y)
+            d.strap(*sorted((xs + step, columns[strips[index]])), y)
+        rows = {first: y, second: y}
+    else:
+        rows = {first: device.y(low + 0.3), second: device.y(high - 0.3)}
+        device.straps(strips, rows, extend={first: [columns[first]], second: [columns[second]]})
+    net = gain if gate == "g" else gate
+    gate_y = device.gates([net] * (len(strips) - 1), {net: 0}, extend={net: [columns["gate"]]})[net, "top"]
+    for name, y in ((first, rows[first]), ("gate", gate_y), (second, rows[second])):
+        end, layer = target(gate if name == "gate" else name, gain)
+        d.stub(columns[name], y, end, top=layer)
+    if DEVICES[key][0] not in (PFET, PFET_LVT):
+        ring = columns["vss"] if "vss" in strips else columns["gate"]
+        device.ring_vias([ring])
+    return device
+
+
+def driver(d, x0, side, gain):
+    """One zone of the driver, from the segment's edge to the cascodes, and its ramp capacitor."""
+    # RAMP CAPACITOR
+    # Both plates leave on m4 above the capacitor and rise on m3 at the zone's outer end, clear of its halo.
+    width = d.devices["ramp"].x1 - d.devices["ramp"].x0
+    edge = x0 + 3.5 if side < 0 else x0 + PITCH - 3.5
+    ramp = d.place("ramp", edge if side < 0 else edge - width, RAMP_Y, side > 0)
+    plate, contact = (ramp.box(b) for b in ramp.device.plates)
+    columns = [edge - side * 0.5, edge - side * 1.3]
+    for box, column, y in zip((plate, contact), columns, RAMP_EXITS):
+        middle = (box[0] + box[2]) / 2
+        d.rect("m4", middle - 0.25, box[3] - 0.5, middle + 0.25, y + 0.25)
+        d.rect("m4", min(middle, column) - 0.25, y - 0.25, max(middle, column) + 0.25, y + 0.25)
+    d.stub(columns[0], RAMP_EXITS[0], TRACKS[RAMP[side]], bottom="m4")
+    d.stub(columns[1], RAMP_EXITS[1], TRACKS["vcas"], bottom="m4")
+
+    # DEVICES
+    entries = DRIVER[side]
+    widths = [d.devices[entry[0]].x1 - d.devices[entry[0]].x0 if entry else 1.5 for entry in entries]
+    total = sum(widths) + GAP * (len(entries) - 1)
+    x = x0 + 5.6 if side < 0 else x0 + PITCH - 5.6 - total
+    wells = []
+    for entry, width in zip(entries, widths):
+        if entry is None:
+            column = x + width / 2  # for the n-well, between the p-channel group and the rest
+        else:
+            key, strips, gate = entry
+            placed = driver_device(d, key, x, strips, gate, gain)
+            if DEVICES[key][0] in (PFET, PFET_LVT):
+                wells.append(placed)
+        x += width + GAP
+
+    # N-WELL
+    nearest = min(wells, key=lambda p: min(abs(p.right() - column), abs(p.left() - column)))
+    via = nearest.right() - 0.3 if nearest.right() < column else nearest.left() + 0.3
+    d.via1(via, CASCODE_RING, vertical=False)
+    d.strap(min(via, column), max(via, column), CASCODE_RING)
+    d.stub(column, CASCODE_RING, TRACKS["vdd"])
+    left, right = min(p.left() for p in wells), max(p.right() for p in wells)
+    d.rect("nwell", left, CASCODE_RING - 0.265, right, max(p.y(p.device.y1) for p in wells))
+
+
+def segment(d, x0, gain=None, instance=None):
+    """One segment with its left edge at x0, or a dummy with every terminal on vss when gain is None.
+
+    instance is the segment's name in the transconductor schematic. Its inner nets are named
+    after it, because LVS cannot tell identical segments apart and would leave the inner
+    nets of all but one unnamed in the extracted netlist."""
+    centre = x0 + PITCH / 2
+    dummy = gain is None
+
+    # TAIL
+    # Its gate strap runs on into the next segment's as the vbn line.
+    tail = d.place("tail", centre - (d.devices["tail"].x1 - d.devices["tail"].x0) / 2, TAIL_RING)
+    left, right = tail.left(), tail.right()
+    count = len(tail.device.strips)
+    nets = ["vss" if i % 2 == 0 or dummy else "tail" for i in range(count)]
+    tail.straps(nets, TAIL_ROWS)
+    net = "vss" if dummy else "vbn"
+    extend = {} if dummy else {"vbn": [x0, x0 + PITCH]}
+    gate = tail.gates([net] * (count - 1), {net: 0}, extend=extend)[net, "top"]
+    assert abs(gate - VBN) < 0.001, "VBN must follow the tail's gate strap"
+    tail.ring_vias([left + 1.5, right - 1.5])
+    for x in (left + 3.0, centre - 2.0, centre + 2.0, right - 3.0):
+        d.stack(x, TAIL_ROWS["vss"])
+    if dummy:
+        d.stub(centre, TAIL_ROWS["vss"], gate, top="m2")
+    else:
+        for x in (left + 3.0, centre - 2.5, centre + 2.5, right - 3.0):
+            d.stub(x, TAIL_ROWS["tail"], PAIR_ROWS["tail"], top="m2")
+
+    # INPUT PAIR
+    # Its ring drops to the vss track under the tail, between the tail and the ramp capacitors.
+    pair = d.place("pair", centre - (d.devices["pair"].x1 - d.devices["pair"].x0) / 2, PAIR_RING)
+    left, right = pair.left(), pair.right()
+    strips, gates = pair_nets(vss=dummy)
+    for x in (centre - 10.0, centre + 10.0):
+        d.via1(x, PAIR_RING, vertical=False)
+        d.stub(x, PAIR_RING, TAIL_RING)
+    if dummy:
+        pair.straps(strips, {"vss": PAIR_ROWS["tail"]})
+        gate = pair.gates(gates, {"vss": 0})["vss", "top"]
+        for x, step in ((left + 3.0, 1.5), (right - 3.0, -1.5)):
+            d.stub(x, PAIR_ROWS["tail"], TAIL_RING)
+            d.stub(x + step, gate, TAIL_RING)
+        inputs = None
+    else:
+        pair.straps(strips, PAIR_ROWS)
+        # The input straps run on into the next segment's, so the inputs need no track.
+        rows = pair.gates(gates, {"inn": 0, "inp": INPUT_SPACING}, extend={"inn": [x0, x0 + PITCH], "inp": [x0, x0 + PITCH]})
+        inputs = {"inn": rows["inn", "top"], "inp": rows["inp", "top"], "vbn": gate}
+
+    # CASCODES
+    # Two mirrored cells, each an on and an off cascode sharing the drain of its input device
+    width = d.devices["cascode"].x1 - d.devices["cascode"].x0
+    plus = d.place("cascode", centre - 0.3 - width, CASCODE_RING)
+    minus = d.place("cascode", centre + 0.3, CASCODE_RING, mirror=True)
+    plus.ring_vias([plus.left() + 0.4])
+    minus.ring_vias([minus.right() - 0.4])
+    if dummy:
+        for device, out in ((plus, plus.left() - 0.8), (minus, minus.right() + 0.8)):
+            step = -1.0 if device is plus else 1.0
+            device.straps(["vss"] * 3, {"vss": CASCODE_ROWS["dp"]}, extend={"vss": [out]})
+            rows = device.gates(["vss", "vss"], {"vss": 0}, extend={"vss": [out + step, out + 2 * step]})
+            d.stub(out, CASCODE_ROWS["dp"], CASCODE_RING)
+            d.stub(out + step, rows["vss", "bottom"], CASCODE_RING)
+            d.stub(out + 2 * step, rows["vss", "top"], CASCODE_RING)
+        return inputs
+
+    plus.straps(["xp", "dp", "vdd"], CASCODE_ROWS, extend={"vdd": [centre]})
+    minus.straps(["xn", "dn", "vdd"], CASCODE_ROWS, extend={"vdd": [centre]})
+    gon_x = plus.left() - 0.8
+    rows = plus.gates(["gon", "goff"], {"gon": 0, "goff": 0}, extend={"gon": [gon_x, centre], "goff": [centre]})
+    minus.gates(["gon", "goff"], {"gon": 0, "goff": 0}, extend={"gon": [centre], "goff": [centre]})
+    d.stack(centre, CASCODE_ROWS["vdd"])
+    d.stub(plus.strip_x(0), CASCODE_ROWS["xp"], TRACKS["xp"])
+    d.stub(minus.strip_x(0), CASCODE_ROWS["xn"], TRACKS["xn"])
+    d.stub(plus.strip_x(1), PAIR_ROWS["dp"], CASCODE_ROWS["dp"], top="m2")
+    d.stub(minus.strip_x(1), PAIR_ROWS["dn"], CASCODE_ROWS["dn"], top="m2")
+    d.stub(centre, rows["goff", "top"], TRACKS["goff"])
+    d.stub(gon_x, rows["gon", "bottom"], TRACKS["gon"])
+
+    for side in (-1, 1):
+        driver(d, x0, side, gain)
+
+    # INNER NET NAMES
+    prefix = f"xgm/{instance}/"
+    d.name(prefix + "tail", "m2", centre - 2.5, TAIL_ROWS["tail"])
+    d.name(prefix + "dp", "m2", plus.strip_x(1), PAIR_ROWS["dp"])
+    d.name(prefix + "dn", "m2", minus.strip_x(1), PAIR_ROWS["dn"])
+    for net in ("gon", "goff"):
+        d.name(prefix + net, "m4", centre, TRACKS[net])
+    for net in ("sn", "pb"):
+        d.name(prefix + "xdrv/" + net, "m4", centre, TRACKS[net])
+    return inputs
+
+
+# LOAD AND KEEPERS
+# Mirrored about the row's centre line: the xp half on the left, the xn half on the right.
+BAND = 52.0  # ring centre line of the load band
+DEGENERATION_RING = BAND + 17.5
+BAND_TRACKS = {"vdd": DEGENERATION_RING + 4.15, "vgp": DEGENERATION_RING + 7.0,
+               "vbk": DEGENERATION_RING + 8.0, "vss": DEGENERATION_RING + 9.0}
+LOAD_ROWS = {"out": BAND + 1.0, "source": BAND + 14.8}
+KEEPER_ROWS = {"out": BAND + 4.5, "vss": BAND + 0.9, "kp": BAND + 1.9}
+
+
+def load_half(d, centre, side):
+    out, source, kept = ("xp", "sp", "kp") if side < 0 else ("xn", "sn", "kn")
+    mirror = side > 0
+    widths = {key: d.devices[key].x1 - d.devices[key].x0 for key in DEVICES}
+
+    def at(inner, key):
+        return centre + inner if side > 0 else centre - inner - widths[key]
+
+    def inner(device):
+        return device.left() if side > 0 else device.right()
+
+    def outer(device):
+        return device.right() if side > 0 else device.left()
+
+    pieces = []  # vss track pieces on the band's ring line
+
+    # GAIN RESISTOR HALF
+    offset = 1.0
+    resistor = d.place("resistor", at(offset, "resistor"), BAND, mirror)
+    bottom, top = (resistor.box(b) for b in resistor.device.terminals)
+    middle = (bottom[0] + bottom[2]) / 2
+    d.via1(middle, (bottom[1] + bottom[3]) / 2)
+    d.stub(middle, (bottom[1] + bottom[3]) / 2, TRACKS[out])
+    tap_y = (top[1] + top[3]) / 2
+    d.via1(middle, tap_y)
+    d.strap(min(middle, centre), max(middle, centre), tap_y)
+    resistor.ring_vias([resistor.left() + 1.0, resistor.right() - 1.0])
+    pieces.append((resistor.left(), resistor.right()))
+    d.stub(outer(resistor) - side * 1.0, BAND, BAND_TRACKS["vss"], bottom="m4")
+
+    # MILLER CAPACITOR
+    offset += widths["resistor"] + 2.0
+    miller = d.place("miller", at(offset, "miller"), BAND + 2.5, not mirror)
+    plate, contact = (miller.box(b) for b in miller.device.plates)
+    middle = (plate[0] + plate[2]) / 2
+    d.rect("m4", middle - 1.0, BAND + 0.1, middle + 1.0, plate[1] + 1.0)
+    d.stub(middle, TRACKS[out], BAND + 0.3, bottom="m4")
+
+    # CURRENT SOURCE
+    offset += widths["miller"] + 3.5
+    pfet = d.place("source", at(offset, "source"), BAND, mirror)
+    count = len(pfet.device.strips)
+    pfet.straps([source if i % 2 == 0 else out for i in range(count)],
+                {source: LOAD_ROWS["source"], out: LOAD_ROWS["out"]})
+    gap = (inner(pfet) + outer(miller)) / 2
+    vgp = pfet.gates(["vgp"] * (count - 1), {"vgp": 0}, extend={"vgp": [gap]})["vgp", "top"]
+    d.stack(gap, vgp)
+    d.rect("m4", gap, vgp - TRACK / 2, (contact[0] + contact[2]) / 2, vgp + TRACK / 2)
+    d.stub(gap, vgp, BAND_TRACKS["vgp"], bottom="m4")
+    left, right = pfet.left(), pfet.right()
+    span = right - left
+    for fraction in (0.1, 0.37, 0.63, 0.9):
+        d.stub(left + fraction * span, TRACKS[out], LOAD_ROWS["out"], top="m2", bottom="m4")
+    pfet.ring_vias([left + 0.2 * span, left + 0.5 * span, left + 0.8 * span])
+    d.track(left, right, BAND)
+    # vdd comes up at a segment boundary, clear of the drivers
+    boundary = PITCH * (math.floor(inner(pfet) / PITCH) if side < 0 else math.ceil(inner(pfet) / PITCH))
+    d.stub(boundary + side * 2.5, TRACKS["vdd"], BAND, bottom="m4")
+    d.stub(outer(pfet) - side * 1.0, BAND, BAND_TRACKS["vdd"], bottom="m4")
+
+    # DEGENERATION
+    ends = []
+    for index in range(2):
+        position = outer(pfet) - side * (3.0 + index * (widths["degeneration"] + 3.0))
+        unit = d.place("degeneration", position - (0 if side < 0 else widths["degeneration"]), DEGENERATION_RING, mirror)
+        low, high = (unit.box(b) for b in unit.device.terminals)
+        middle = (low[0] + low[2]) / 2
+        d.via1(middle, (low[1] + low[3]) / 2)
+        d.stub(middle, LOAD_ROWS["source"], (low[1] + low[3]) / 2, top="m2")
+        d.via1(middle, BAND_TRACKS["vdd"])
+        d.stack(middle, BAND_TRACKS["vdd"])
+        unit.ring_vias([unit.left() + 1.0, unit.right() - 1.0])
+        ends += [unit.left(), unit.right()]
+    rings = ends + [outer(pfet) + side * 2.0]
+    d.track(min(rings), max(rings), DEGENERATION_RING)
+    d.stub(outer(pfet) + side * 1.5, DEGENERATION_RING, BAND_TRACKS["vss"], bottom="m4")
+    d.track(min(ends + [outer(pfet)]), max(ends + [outer(pfet)]), BAND_TRACKS["vdd"])
+
+    # KEEPER
+    offset += widths["source"] + 3.0
+    sink = d.place("keeper_sink", at(offset, "keeper_sink"), BAND, mirror)
+    offset += widths["keeper_sink"] + 1.5
+    cascode = d.place("keeper_cascode", at(offset, "keeper_cascode"), BAND, mirror)
+    count = len(sink.device.strips)
+    strips = [kept if i % 2 == 0 else out for i in range(len(cascode.device.strips))]
+    ends = [cascode.strip_x(i) for i, net in enumerate(strips) if net == kept]
+    sink.straps(["vss" if i % 2 == 0 else kept for i in range(count)], {"vss": KEEPER_ROWS["vss"], kept: KEEPER_ROWS["kp"]},
+                extend={kept: ends})
+    cascode.straps(strips, {out: KEEPER_ROWS["out"], kept: KEEPER_ROWS["kp"]})
+    for index in (0, count // 2, count - 1):
+        d.stub(sink.strip_x(index), KEEPER_ROWS["vss"], BAND)
+    d.stub(cascode.strip_x(strips.index(out)), TRACKS[out], KEEPER_ROWS["out"], top="m2", bottom="m4")
+    vbk = sink.gates(["vbk"] * (count - 1), {"vbk": 0})["vbk", "top"]
+    # vcas comes up at a segment boundary, clear of the drivers, and picks up the gates on both sides
+    boundary = PITCH * (math.ceil(outer(cascode) / PITCH) if side < 0 else math.floor(outer(cascode) / PITCH))
+    column = boundary + side * 2.5
+    rows = cascode.gates(["vcas"] * (len(strips) - 1), {"vcas": 0}, extend={"vcas": [column]})
+    d.stub(sink.x((sink.device.x0 + sink.device.x1) / 2), vbk, BAND_TRACKS["vbk"])
+    d.stub(column, TRACKS["vcas"], max(rows.values()), top="m2", bottom="m4")
+    for y in rows.values():
+        d.via2(column, y)
+    sink.ring_vias([sink.left() + 2.0, sink.right() - 2.0])
+    # The cascode's ring is too short for a stack beside its drain stub, so it joins the sink's ring on m2.
+    ring = cascode.x(cascode.device.ring[0][2] - 0.25)
+    join = inner(sink) + side * 2.0
+    d.via1(ring, BAND, vertical=False)
+    d.strap(min(ring, join), max(ring, join), BAND)
+    pieces.append(tuple(sorted((inner(sink), outer(cascode) + side * 1.5))))
+    d.stub(outer(cascode) + side * 1.0, BAND, BAND_TRACKS["vss"], bottom="m4")
+    for x0, x1 in pieces:
+        d.track(x0, x1, BAND)
+    return outer(cascode), gap, tap_y
+
+
+def instance_names(gains):
+    """Schematic names of the segments in row order: the transconductor numbers them xs1 to xs15
+    by gain pin (g0 first), and each pin's segments are taken from left to right."""
+    first = {"g0": 1, "g1": 2, "g2": 4, "g3": 8}
+    names = []
+    for gain in gains:
+        if gain is None:
+            names.append(None)
+        else:
+            names.append(f"xs{first[gain]}")
+            first[gain] += 1
+    return names
+
+
+# CORE
+def main():
+    d = Drawing({name: Device(name, cell) for name, cell in make_cells().items() if name in DEVICES})
+    gains = [None] + [GAIN_PIN[group] for group in ORDER] + [None]
+    inputs = [segment(d, index * PITCH, gain, name) for index, (gain, name) in enumerate(zip(gains, instance_names(gains)))][1]
+    end = SEGMENTS * PITCH
+    centre = end / 2
+    (left, left_gap, tap_y), (right, right_gap, _) = (load_half(d, centre, side) for side in (-1, 1))
+
+    # TRACKS
+    for net, y in TRACKS.items():
+        if net in LOCAL:
+            for index in range(1, SEGMENTS - 1):
+                d.track(index * PITCH + 0.3, (index + 1) * PITCH - 0.3, y)
+        elif net in SHORT:
+            xs = [x for x, y0, y1 in d.stubs if abs(y0 - y) < 1e-6 or abs(y1 - y) < 1e-6]
+            d.track(min(xs) - 0.5, max(xs) + 0.5, y)
+            d.label(net, "m4", min(xs), y)
+        else:
+            d.track(0, end, y)
+            d.label(net, "m4", 0.4, y)
+    d.track(left_gap - 0.3, right_gap + 0.3, BAND_TRACKS["vgp"])
+    d.label("vgp", "m4", left_gap, BAND_TRACKS["vgp"])
+    d.track(left - 1.5, right + 1.5, BAND_TRACKS["vbk"])
+    d.label("vbk", "m4", left - 1.0, BAND_TRACKS["vbk"])
+    d.label("tap", "m2", centre, tap_y)
+    for net, y in inputs.items():
+        d.label(net, "m2", PITCH, y)
+
+    # GROUND
+    for y0, y1 in VSS_TRACKS:
+        d.rect("m4", 0, y0, end, y1)
+    d.track(0, end, BAND_TRACKS["vss"])
+    d.label("vss", "m4", 0.4, TAIL_RING)
+    for index in range(SEGMENTS + 1):
+        x = min(index * PITCH + 1.0, end - 1.0)
+        d.stub(x, TAIL_RING, CASCODE_RING, bottom="m4")
+    for x in (2.5, end - 2.5):
+        d.stub(x, CASCODE_RING, BAND_TRACKS["vss"], bottom="m4")
+
+    library = gdstk.Library("core", unit=1e-6, precision=5e-9)
+    library.add(d.cell.flatten())
+    library.write_gds(str(OUT / "core.gds"))
+
+
+if __name__ == "__main__":
+    main()
