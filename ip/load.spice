@@ -2,7 +2,8 @@
 .subckt load xp xn tap vgp vdd vss
 
 * GAIN RESISTOR
-* two 180 ohm halves; the centre tap senses the output common mode
+* two 158 ohm halves; the centre tap senses the output common mode. Shorter than the
+* first cut's 180 ohm for bandwidth at slow_hot once the core is extracted
 xr1 xp tap vss sky130_fd_pr__res_high_po w=5.73 l=1.5
 xr2 tap xn vss sky130_fd_pr__res_high_po w=5.73 l=1.5
 
