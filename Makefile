@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup tables device-noise layout plots-layout sim sim-all test check
+.PHONY: setup tables device-noise layout plots-layout sim sim-all crossings test check
 
 # SETUP
 setup: build/setup.done
@@ -27,12 +27,24 @@ plots-layout: layout
 	$(PYTHON) layout/plot.py
 
 # MAIN JOB
-sim: setup
+# Every bench simulates the extracted core, so the layout comes first.
+sim: layout
 	$(SIGNOFF) sim signoff/thovra.toml function --corner typical
 
-sim-all: setup
-	for bench in noise gain steps cmloop headroom power function; do \
+sim-all: layout
+	for bench in noise gain steps cmloop headroom power startup glitch function; do \
 		$(SIGNOFF) sim signoff/thovra.toml $$bench --corner typical || exit 1; \
+	done
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES
+# Run by hand and recorded in doc/crossings.rst; not part of the sign-off.
+CROSSINGS := slow_cold_high,fast_hot_low,fast_cold,slow_hot_passives_low,slow_cold_passives_low,fast_hot_passives_high
+
+crossings: layout
+	for bench in gain noise steps cmloop headroom startup function; do \
+		$(SIGNOFF) sim signoff/crossings/thovra.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+			--out build/crossings/$$bench > build/crossings.$$bench.log || exit 1; \
+		grep -E "^$$bench " build/crossings.$$bench.log; \
 	done
 
 # TESTS AND SIGN-OFF

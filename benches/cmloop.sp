@@ -5,6 +5,11 @@ Thovra common-mode loop gain by Tian's method, probe between the CMFB output and
 .include ../ip/output_stage.spice
 .include limiting_amp.spice
 
+* SOLVER
+* KLU halves each operating point on the extracted core. The noise deck keeps the default,
+* because KLU breaks .noise.
+.options klu
+
 * default for a run by hand, since the corner's vdd comes later and wins
 .param vdd=1.8
 

@@ -2,6 +2,11 @@
 .include ../ip/thovra.spice
 .include limiting_amp.spice
 
+* SOLVER
+* KLU halves each operating point on the extracted core. The noise deck keeps the default,
+* because KLU breaks .noise.
+.options klu
+
 * TIMING
 * Mute holds until 2.0 us. After the 1 us ramp the core and output common modes are
 * within 1 mV of their final values by 1.39 us at slow_cold, the slowest corner. Every

@@ -6,6 +6,11 @@ Thovra gain, gain range and bandwidth
 .param source_noise=1
 .include ac_setup.spice
 
+* SOLVER
+* KLU halves each operating point on the extracted core. The noise deck keeps the default,
+* because KLU breaks .noise.
+.options klu
+
 .control
 set num_threads=1
 let supply = @vdd[dc]
@@ -22,7 +27,7 @@ while code <= 15
   alter vg1 dc = bit1
   alter vg2 dc = bit2
   alter vg3 dc = bit3
-  ac dec 40 1meg 20g
+  ac dec 40 1meg 5g
   let gain = db(v(outp) - v(outn))
 * A failed meas keeps the value it had, so start from ones that fail the rows.
   let g10 = -1000

@@ -2,6 +2,11 @@
 .include ../ip/thovra.spice
 .include limiting_amp.spice
 
+* SOLVER
+* KLU halves each operating point on the extracted core. The noise deck keeps the default,
+* because KLU breaks .noise.
+.options klu
+
 * TIMING
 * Mute holds until the bias and both common modes have settled after the ramp. The pins
 * then count 0 to 15 in binary and step 15 to 0 and 0 to 15, one step a dwell. A dwell

@@ -319,6 +319,7 @@ def circuit_deck(header, netlist, blocks, codes, vdd, probes=(), input_cm=INPUT_
         f".include {Path(header).resolve()}",
         circuit_text(blocks, netlist),
         f".include {STAND_IN}",
+        ".options klu",
         "vdd vdd 0 {vdd}",
         "iref vdd iref 50u",
         f"vinp sinp 0 dc {input_cm}",

@@ -2,6 +2,11 @@ Thovra supply power at full gain
 .include ../ip/thovra.spice
 .include limiting_amp.spice
 
+* SOLVER
+* KLU halves each operating point on the extracted core. The noise deck keeps the default,
+* because KLU breaks .noise.
+.options klu
+
 * SUPPLIES AND BIAS
 * The stand-in has its own supply, so that its current is not counted as the amplifier's.
 vdd vdd 0 pwl(0 0 1u {vdd})

@@ -2,6 +2,11 @@ Thovra bias start-up from supply ramps and from a forced zero-current state
 .include ../ip/thovra.spice
 .include limiting_amp.spice
 
+* SOLVER
+* KLU halves each operating point on the extracted core. The noise deck keeps the default,
+* because KLU breaks .noise.
+.options klu
+
 * CASES
 * Each case writes its own file. The ramp cases start from zero with every source
 * ramped together. The forced case brings the supply up first, holds the bias at zero
@@ -43,7 +48,9 @@ shvbp xdut.xbias.vbp vdd hold 0 clamp
 shz xdut.xbias.z vdd hold 0 clamp
 .model clamp sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-* Steps of at most 10 ns resolve the 1 % crossings to a hundredth of the 1 us limit.
+* Steps of at most 10 ns resolve the 1 % crossings to a hundredth of the 1 us limit. The
+* 100 us ramp takes 50 ns steps, a twentieth of the limit, because its bias settles during
+* the ramp and 10 ns steps would cost ten minutes a corner on the extracted core.
 .save v(vdd) v(hold) v(xdut.vbn) v(xdut.vbk) v(xdut.vbo) v(xdut.vcas) v(xdut.vcmref)
 
 .control
@@ -61,7 +68,7 @@ wrdata startup_ramp_1u.dat v(vdd) v(hold) v(xdut.vbn) v(xdut.vbk) v(xdut.vbo) v(
 
 alterparam ramp=100u
 reset
-tran 10n 103u 0 10n
+tran 10n 103u 0 50n
 wrdata startup_ramp_100u.dat v(vdd) v(hold) v(xdut.vbn) v(xdut.vbk) v(xdut.vbo) v(xdut.vcas) v(xdut.vcmref)
 
 alterparam ramp=10n

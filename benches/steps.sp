@@ -6,6 +6,11 @@ Thovra gain law against 20 log10(N)
 .param source_noise=1
 .include ac_setup.spice
 
+* SOLVER
+* KLU halves each operating point on the extracted core. The noise deck keeps the default,
+* because KLU breaks .noise.
+.options klu
+
 .control
 set num_threads=1
 let supply = @vdd[dc]
