@@ -37,12 +37,12 @@ sim-all: layout
 	done
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
-# Run by hand and recorded in doc/crossings.rst; not part of the sign-off.
+# Run by hand on the schematic and recorded in doc/crossings.rst; not part of the sign-off.
 CROSSINGS := slow_cold_high,fast_hot_low,fast_cold,slow_hot_passives_low,slow_cold_passives_low,fast_hot_passives_high
 
 crossings: layout
 	for bench in gain noise steps cmloop headroom startup function; do \
-		$(SIGNOFF) sim signoff/crossings/thovra.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+		$(SIGNOFF) sim signoff/crossings/thovra.toml $$bench --corner $(CROSSINGS) --schematic --samples 0 -j $(JOBS) \
 			--out build/crossings/$$bench > build/crossings.$$bench.log || exit 1; \
 		grep -E "^$$bench " build/crossings.$$bench.log; \
 	done
