@@ -145,14 +145,19 @@ Review of the first cut
      - A cascode-gate driver of its own (ip/steer_driver.spice) moves each segment's on and
        off gates as one complementary low-swing ramp near vcas, so the segment current
        commutates over tens of nanoseconds.
-     - Glitch bench, rows step_glitch_cm and step_glitch_diff at every corner.
+     - Glitch bench, rows step_glitch_cm and step_glitch_diff at every corner. Both are
+       still missed and stand in signoff/pending: the driver cut the binary-count glitch
+       about five times, but the common-mode loop slews vgp too slowly for the larger steps
+       (doc/failure_step_glitch_cm_slew.rst).
    * - C5
      - The vbn filter saw 12.8 pF of tail gates through 20 kohm, so the bias settled with a
        0.3 us time constant and the function bench held mute for 4.4 us.
      - serious
      - 3 kohm filter. The function bench's mute window now ends 1 us after the ramp.
      - Startup bench, row startup at every corner (ramps of 10 ns, 1 us and 100 us and a
-       forced zero-current state); function bench.
+       forced zero-current state); function bench. The row is missed at slow_cold on the
+       extracted core by a late bump from the common-mode loop and stands in
+       signoff/pending (doc/failure_startup_late_bump.rst).
 
 Minor findings of the first cut:
 
@@ -231,10 +236,23 @@ Review of the revision
    * - V4
      - The noise revision's bandwidth fails at slow_hot.
      - serious
-     - R_L kept at the first cut's value; the gain stays split as before.
+     - No gain moved into the core. R_L fell from 180 ohm to 158 ohm once the extracted
+       core showed 418 MHz at slow_hot with the longer load sources.
      - Gain bench at slow_hot on the extracted core.
    * - V5
      - A higher vcmref puts the CMFB input pair in triode at slow_cold.
      - moderate
      - pfet_01v8_lvt mirror loads in the CMFB.
      - signal_headroom (CMFB devices are judged).
+
+Open after the revision
+-----------------------
+
+- The code-step glitch and the late start-up bump share one cause: every code step changes
+  the current that the pfet sources supply, so vgp must move, and the CMFB amplifier slews it
+  slowly. A load whose current does not change with the code would remove both. One form
+  sends an off segment's current into xp and xn as common mode (its two drains joined, then
+  split by a matched pair) instead of into vdd, which also holds the load sources'
+  output resistance constant over the codes. It changes the architecture, so it gets the
+  same review before it is built.
+- The crossing runs found one miss, which was mended (doc/crossings.rst).

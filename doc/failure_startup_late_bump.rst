@@ -27,7 +27,7 @@ All at slow_cold, startup bench, before the core was drawn (schematic) unless st
 
 1. vcas pass device xm20 doubled to 160/0.5 um: 1.0007 us (from 0.993 us).
 2. vcas pull-down xm30 doubled to 40 uA: 0.994 us, with xm20 at 160 um.
-3. vcas loop Miller capacitor xc7 raised from 25 to 35 um square: 1.054 us.
+3. vcas loop Miller capacitor xc7 raised from 25 to 35 um square, with xm20 at 160 um: 1.054 us.
 4. The replica's input-drain shift trimmed from about 0.22 V to 0.19 V (lower vcas): 0.98 us
    on the schematic, kept for the vcas pass device's margin, then 1.064 us on the extracted
    core.

@@ -2,41 +2,44 @@
 
 Thovra is a low-noise segmented variable-gain amplifier for the SKY130 receive path of an optical link. It sits between the transimpedance stage and the limiting amplifier. Fifteen identical transconductor segments work in parallel, and four static pins set how many of them are on. Each segment keeps its own tail current, so the input pairs that are on add their transconductance in amplitude and their channel noise in power. The input-referred noise therefore falls as the gain rises, by about 3 dB for each doubling of the segment count.
 
-An off segment steers its tail current to vdd through a second pair of cascodes, so the input pairs always conduct and the input capacitance and tail bias do not move with the gain code. Every block is hand-written SPICE on the sky130A kit, sized from gm/ID and fT tables that `make tables` builds from ngspice sweeps.
+An off segment steers its tail current to vdd through a second pair of cascodes, so the input pairs always conduct and the input capacitance and tail bias do not move with the gain code. A driver in each segment moves the two cascode gates as complementary ramps near vcas, so a code step commutates the current over about 40 ns. The bias block senses the input common mode and builds vcas on a replica of the input device, so the input pairs keep the same drain-source voltage over the input common-mode range. Every block is hand-written SPICE on the sky130A kit, sized from gm/ID and fT tables that `make tables` builds from ngspice sweeps. The core (transconductor and load) is drawn by a gdstk script, and every row is judged on its extracted netlist.
 
 ## Block diagram
 
 ```
                g3 g2 g1 g0 (8, 4, 2, 1 segments)
                      |
- inp --+--> [ transconductor: 15 segments, keepers ] --+-- xp --> [ output ] --> outp
- inn --+                                               +-- xn --> [ stage  ] --> outn
-                                                       |
-                   [ load: two 180 ohm halves, centre tap, pfet sources, Cc ]
-                         | tap                ^ vgp
-                         v                    |
-                   [ CMFB amplifier ] --------+
-                         ^ vcmref
- iref --> [ bias: distribution mirror, vcas, vcmref, vbo ] --> every tail and keeper
+ inp --+--> [ transconductor: 15 segments, gate drivers, keepers ] --+-- xp --> [ output ] --> outp
+ inn --+                                                             +-- xn --> [ stage  ] --> outn
+   |                                                                 |
+   |                 [ load: two 158 ohm halves, centre tap, degenerated pfet sources, Cc ]
+   |                       | tap                ^ vgp
+   |                       v                    |
+   |                 [ CMFB amplifier ] --------+
+   |                       ^ vcmref
+   +--> [ bias: input CM sense, replica vcas loop, held-drain references ] --> every tail, keeper and vcas
+         ^ iref
 ```
 
 | block | file | content |
 |---|---|---|
-| segment | ip/segment.spice | input pair, tail, on and off cascode pairs, cascode-gate inverters |
+| segment | ip/segment.spice | input pair, tail, on and off cascode pairs, gate driver |
+| steer_driver | ip/steer_driver.spice | current-ramped complementary cascode-gate driver with off-level clamps |
 | transconductor | ip/transconductor.spice | fifteen segments and the two 150 uA keepers |
-| load | ip/load.spice | res_high_po halves with centre tap, pfet_01v8 sources, Miller capacitors |
-| core | ip/core.spice | transconductor and load |
-| cmfb | ip/cmfb.spice | single-pair CMFB amplifier with mirror loads |
+| load | ip/load.spice | res_high_po halves with centre tap, degenerated pfet_01v8 sources, Miller capacitors |
+| core | ip/core.spice | transconductor and load, the drawn block |
+| cmfb | ip/cmfb.spice | single-pair CMFB amplifier with pfet_01v8_lvt mirror loads |
 | output_stage | ip/output_stage.spice | nfet_01v8_lvt pair with res_high_po loads |
-| bias | ip/bias.spice | reference diode, cascoded distribution mirror, start-up, vcas with 10.4 pF, vcmref |
+| bias | ip/bias.spice | input common-mode sense, references with held drains, cascoded pfet mirror, vcas loop with 11.6 pF, vcmref at 3/5 of vdd |
 | thovra | ip/thovra.spice | top level |
+| layout | layout/core.py | gdstk script that draws the core from the kit's device cells |
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
 | inp, inn | input | differential input at 0.9 V common mode, from 50 ohm per side |
-| outp, outn | output | differential output, about 1.62 V common mode at typical |
+| outp, outn | output | differential output, about 1.60 V common mode at typical |
 | g0, g1, g2, g3 | input | static CMOS gain pins that enable 1, 2, 4 and 8 segments |
 | iref | input | reference current of 50 uA, sunk by the pin |
 | vdd | supply | 1.71 V to 1.89 V |
@@ -46,29 +49,41 @@ The amplifier is non-inverting. A rising inp lowers xp and raises outp, so outp 
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads. No block is drawn yet. Each comes from `signoff sim signoff/thovra.toml BENCH --corner CORNER` on the present netlists, run for the bench and corner of its cell, and the worst of each row was reproduced by the whole `signoff run signoff/thovra.toml` of `make check`.
+Every figure below comes from one run of `signoff run signoff/thovra.toml` (the sign-off of `make check`) on the present netlists. The core (transconductor and load) is simulated from its extracted layout, capacitance only, and the bias, CMFB amplifier and output stage from their schematics, which carry junction areas and an estimate of the vbn wire. The core-alone noise row comes from `signoff run signoff/core.toml` on the same layout.
 
-The transient benches (function, power) drive the inputs with 1 ns edges through 50 ohm per side. The small-signal benches (noise, gain, steps, cmloop) use an AC source through the same 50 ohm, where edges do not apply.
+The transient benches (function, power, startup, glitch) drive the inputs with 1 ns edges through 50 ohm per side. The small-signal benches (noise, gain, steps, cmloop) use an AC source through the same 50 ohm, where edges do not apply. Rows with an input common-mode range give the worse of 0.8 V and 1.0 V (and 0.9 V where marked).
 
 | row | limit | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| noise at full gain (noise.full_nv) | at most 3.0 nV/rtHz | 1.83 | 1.44 | 2.15 | 2.29 |
-| noise drop, 1 to 15 segments (noise.drop_db) | at least 9 dB, typical | 17.3 | | | |
-| full gain (gain.full_db) | at least 12 dB | 19.6 | 22.6 | 19.9 | 15.9 |
-| gain range (gain.range_db) | at least 20 dB | 23.3 | 23.3 | 23.2 | 23.2 |
-| lowest bandwidth (gain.bw_min_mhz) | at least 400 MHz | 657 | 609 | 593 | 627 |
-| step error, 30 mismatch samples (steps.error_db) | at most 0.5 dB | 0.39 | | | |
-| CM loop margin, codes 1 to 15 (cmloop.pm_min_deg) | at least 55 deg | 83.0 | 83.9 | 83.8 | 82.2 |
-| CM loop margin in mute (cmloop.pm_mute_deg, own row) | at least 55 deg | 81.1 | 82.4 | 82.1 | 79.9 |
-| saturation margin (headroom.margin_min_mv) | at least 0 mV, slow_cold | | 86.6 | | |
-| supply power at full gain (power.full_mw) | at most 12 mW, typical | 8.82 | | | |
-| smallest gain step (function.min_step_db) | at least 0.1 dB | 0.579 | 0.577 | 0.575 | 0.576 |
-| common-mode shift over codes (function.cm_shift_mv) | at most 25 mV | 2.8 | 2.5 | 3.4 | 3.2 |
+| noise at full gain (noise.full_nv) | at most 3.0 nV/rtHz | 1.48 | 1.12 | 1.76 | 1.87 |
+| noise drop, 1 to 15 segments (noise.drop_db) | at least 9 dB, typical | 16.8 | | | |
+| full gain (gain.full_db) | at least 12 dB | 21.0 | 24.9 | 21.3 | 17.3 |
+| full gain at input CM 0.8 V and 1.0 V (own row) | at least 12 dB | 21.0 | 24.8 | 21.2 | 17.2 |
+| gain range (gain.range_db) | at least 20 dB | 23.4 | 23.4 | 23.4 | 23.4 |
+| lowest bandwidth (gain.bw_min_mhz) | at least 400 MHz | 491 | 459 | 445 | 521 |
+| step error, 30 mismatch samples (steps.error_db) | at most 0.5 dB | 0.215 | | | 0.214 (own row) |
+| step error without mismatch (own row) | at most 0.2 dB | 0.102 | 0.111 | 0.135 | 0.111 |
+| CM loop margin, codes 1 to 15 (cmloop.pm_min_deg) | at least 55 deg | 73.8 | 76.0 | 75.9 | 71.7 |
+| CM loop margin in mute (cmloop.pm_mute_deg, own row) | at least 55 deg | 67.5 | 70.6 | 70.3 | 64.7 |
+| saturation margin, tails and steering (headroom.margin_min_mv) | at least 0 mV, slow_cold | | 116.7 | | |
+| saturation margin, every judged device, input CM 0.8 V to 1.0 V (own row) | at least 50 mV | 123.9 | 77.8 | 76.3 | 112.0 |
+| tail current error, input CM 0.8 V and 1.0 V (own row) | at most 5 % | 1.40 | 2.10 | 2.76 | 1.10 |
+| supply power at full gain (power.full_mw) | at most 12 mW, typical | 9.76 | | | |
+| smallest gain step (function.min_step_db) | at least 0.1 dB | 0.591 | 0.587 | 0.587 | 0.591 |
+| common-mode shift over codes (function.cm_shift_mv) | at most 25 mV | 9.3 | 10.0 | 11.2 | 9.4 |
+| start-up, bias within 1 % (own row) | at most 1.0 us | 0.85 | 1.06 | 0.91 | 0.65 |
+| code-step common-mode glitch (own row) | at most 50 mV | 816 | 841 | 725 | 793 |
+| code-step differential glitch (own row) | at most 3 mV | 11.2 | 14.7 | 12.5 | 8.6 |
+| noise at full gain, core configuration (core_noise) | at most 3.0 nV/rtHz | 1.12 to 1.87 over the four corners | | | |
 | model against transistors (model.noise_error_db) | at most 1 dB | not built | | | |
 
-The stretch rows are printed and gate nothing. Full-gain noise at typical (1.83 nV/rtHz) meets the 2 nV/rtHz stretch goal on the schematic. The step error (0.39 dB) misses the 0.25 dB stretch goal, because the pfet sources give only about 33 R_L of output resistance at code 15.
+The stretch rows are printed and gate nothing. Both are met: full-gain noise at typical is 1.48 nV/rtHz against 2 nV/rtHz, and the worst of the 30 step-error samples is 0.215 dB against 0.25 dB.
 
-What is not built or not met yet is listed in signoff/pending, which `make check` prints: the drawn core, the model, the planted faults, the datasheet and the crossing runs. The design review record is doc/design_review.rst, and each design failure met so far has a note in doc/.
+Three project rows are missed and stand in signoff/pending with their best figures: start-up at slow_cold, and both code-step glitch rows. The common-mode loop slews vgp too slowly for a code step of up to 1.9 mA a side, and the same late settling sets the start-up figure. Their design notes in doc/ record the attempts so far.
+
+The drawn core is 93,118 um2 (core.area_um2, from the LVS of `signoff run signoff/core.toml`) and carries 7,078 fF of extracted wiring capacitance. Its layout is shown in doc/core_layout.png, made by `make plots-layout`. The same configuration passes both DRC decks with no violation and matches LVS (344 devices, 15 ports), and its planted layout fault (one segment's on-cascode drains crossed) is caught by LVS.
+
+Before the corners were closed, every block's shortest bench was run at six crossings of the supply, temperature, process and passive corners (doc/crossings.rst, schematic). Each design failure met so far has a note in doc/, and the design review record is doc/design_review.rst.
 
 ## Sign-off
 
@@ -77,8 +92,19 @@ The project needs `signoff`, the sign-off command installed on the machine with 
 ## Use
 
 ```
-make sim      # sets up, then runs the whole circuit at typical through signoff sim
-make check    # sets up, runs the tests, signoff run on every configuration, prints signoff/pending
+make sim      # sets up, draws the core, then runs the whole circuit at typical through signoff sim
+make check    # sets up, runs the tests, draws the core, signoff run on every configuration, prints signoff/pending
 ```
 
-Both targets first install the Python packages in requirements.txt (numpy, pytest). Other targets: `make tables` writes the gm/ID tables to build/tables, `make device-noise` runs the one-device noise checks of the input and output devices, and `make sim-all` runs every bench at typical. CI runs `.ci/run`, which calls `make check`.
+Both targets first install the Python packages in requirements.txt (numpy, pytest, gdstk, matplotlib). Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws the core into build/gds/core.gds, placing device cells that Magic's generator writes from layout/cells.tcl |
+| `make plots-layout` | writes doc/core_layout.png from the GDS |
+| `make sim-all` | runs every bench at typical on the extracted core |
+| `make crossings` | runs every block's shortest bench at the crossing corners of signoff/crossings/thovra.toml, on the schematic |
+| `make tables` | writes the gm/ID tables to build/tables |
+| `make device-noise` | runs the one-device noise checks of the input and output devices |
+
+The whole `make check` takes about 30 minutes on 8 cores, most of it in the 60 mismatch samples of the step law and the transients on the extracted core. CI runs `.ci/run`, which calls `make check`.
