@@ -12,7 +12,7 @@ POST = ROOT / "benches" / "function_post.py"
 CASES = ROOT / "tests" / "cases" / "function"
 
 sys.path.insert(0, str(CASES))
-import make_cases as known  # noqa: E402
+import function_records as known  # noqa: E402
 
 
 def run(folder):

@@ -11,7 +11,7 @@ POST = ROOT / "benches" / "glitch_post.py"
 CASES = ROOT / "tests" / "cases" / "glitch"
 
 sys.path.insert(0, str(CASES))
-import make_cases as known  # noqa: E402
+import glitch_records as known  # noqa: E402
 
 STEP_LINE = re.compile(r"(?m)^step +(\d+) to +(\d+): core cm +(\S+) mV, output cm +(\S+) mV, diff +(\S+) mV, "
                        r"common modes within 1 mV after +(\S+) ns$")

@@ -11,7 +11,7 @@ POST = ROOT / "benches" / "startup_post.py"
 CASES = ROOT / "tests" / "cases" / "startup"
 
 sys.path.insert(0, str(CASES))
-import make_cases as known  # noqa: E402
+import startup_records as known  # noqa: E402
 
 FORCED = "startup_forced.dat"
 FAST = "startup_ramp_10n.dat"
