@@ -1,11 +1,10 @@
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-from spice import SpiceError, read_wrdata  # noqa: E402
+from spice import SpiceError, pin_code, post, read_columns  # noqa: E402
 
 DATA_FILE = "function.dat"
 COLUMNS = ["time", "v(vdd)", "v(g0)", "v(g1)", "v(g2)", "v(g3)", "v(inp)", "v(inn)",
@@ -23,25 +22,15 @@ DRIFT_MV = 1.0         # largest common-mode change between the window's periods
 DRIFT_DB = 0.02        # largest gain change between the window's periods
 
 
-class Failure(Exception):
+class Failure(SpiceError):
     pass
-
-
-# DATA FILE
-def load(path):
-    try:
-        table = read_wrdata(path, COLUMNS)
-    except SpiceError as failure:
-        raise Failure(str(failure)) from None
-    return {name: table[:, index] for index, name in enumerate(COLUMNS)}
 
 
 # CODE SCHEDULE
 def schedule(data):
     """Return (code, begin, end) for every dwell, read from the pins against half of vdd."""
     time = data["time"]
-    bits = [(data[pin] > data["v(vdd)"] / 2).astype(int) << bit for bit, pin in enumerate(PINS)]
-    code = np.sum(bits, axis=0)
+    code = pin_code(data, PINS)
     changes = np.flatnonzero(np.diff(code)) + 1
 
     steps = []
@@ -140,19 +129,10 @@ def report(results, decibels, min_step, shift):
     return "\n".join(lines)
 
 
-def main(arguments):
-    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("function_post: no SIGNOFF_DIR and no folder given", file=sys.stderr)
-        return 1
-    try:
-        results = measure(load(Path(folder) / DATA_FILE))
-        print(report(results, *figures(results)))
-    except Failure as failure:
-        print(f"function_post: {failure}", file=sys.stderr)
-        return 1
-    return 0
+def run(folder):
+    results = measure(read_columns(folder / DATA_FILE, COLUMNS))
+    return report(results, *figures(results))
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(post("function_post", sys.argv, run))

@@ -1,11 +1,10 @@
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-from spice import SpiceError, read_wrdata  # noqa: E402
+from spice import SpiceError, pin_code, post, read_columns  # noqa: E402
 
 DATA_FILE = "glitch.dat"
 COLUMNS = ["time", "v(vdd)", "v(g0)", "v(g1)", "v(g2)", "v(g3)",
@@ -22,25 +21,15 @@ SETTLED_DIFF_MV = 0.1  # largest differential change within a settled window
 SETTLE_MV = 1.0        # common-mode band for the settling time
 
 
-class Failure(Exception):
+class Failure(SpiceError):
     pass
-
-
-# DATA FILE
-def load(path):
-    try:
-        table = read_wrdata(path, COLUMNS)
-    except SpiceError as failure:
-        raise Failure(str(failure)) from None
-    return {name: table[:, index] for index, name in enumerate(COLUMNS)}
 
 
 # CODE STEPS
 def steps(data):
     """Return (before, after, moment) for every code step, read from the pins against half of vdd."""
     time = data["time"]
-    bits = [(data[pin] > data["v(vdd)"] / 2).astype(int) << bit for bit, pin in enumerate(PINS)]
-    code = np.sum(bits, axis=0)
+    code = pin_code(data, PINS)
     changes = np.flatnonzero(np.diff(code)) + 1
 
     moments = []
@@ -134,18 +123,9 @@ def report(results):
     return "\n".join(lines)
 
 
-def main(arguments):
-    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("glitch_post: no SIGNOFF_DIR and no folder given", file=sys.stderr)
-        return 1
-    try:
-        print(report(measure(load(Path(folder) / DATA_FILE))))
-    except Failure as failure:
-        print(f"glitch_post: {failure}", file=sys.stderr)
-        return 1
-    return 0
+def run(folder):
+    return report(measure(read_columns(folder / DATA_FILE, COLUMNS)))
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(post("glitch_post", sys.argv, run))

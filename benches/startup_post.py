@@ -1,11 +1,10 @@
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-from spice import SpiceError, read_wrdata  # noqa: E402
+from spice import SpiceError, post, read_columns  # noqa: E402
 
 CASES = {"startup_ramp_10n.dat": "10 ns ramp", "startup_ramp_1u.dat": "1 us ramp",
          "startup_ramp_100u.dat": "100 us ramp", "startup_forced.dat": "forced zero-current state"}
@@ -22,21 +21,12 @@ DEAD = 0.1             # a line that ends below this many volts did not come up
 HELD = 0.01            # a forced line must sit below this many volts at the release
 
 
-class Failure(Exception):
+class Failure(SpiceError):
     pass
 
 
 def name(column):
     return column[len("v(xdut."):-1]
-
-
-# DATA FILES
-def load(path):
-    try:
-        table = read_wrdata(path, COLUMNS)
-    except SpiceError as failure:
-        raise Failure(str(failure)) from None
-    return {column: table[:, index] for index, column in enumerate(COLUMNS)}
 
 
 # START OF EACH CASE
@@ -83,7 +73,7 @@ def measure(folder):
     results = {}
     finals = {}
     for file, label in CASES.items():
-        data = load(Path(folder) / file)
+        data = read_columns(Path(folder) / file, COLUMNS)
         start = start_time(data, label)
         time = data["time"]
         quiet = time >= time[-1] - QUIET
@@ -122,18 +112,9 @@ def report(results):
     return "\n".join(lines)
 
 
-def main(arguments):
-    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("startup_post: no SIGNOFF_DIR and no folder given", file=sys.stderr)
-        return 1
-    try:
-        print(report(measure(folder)))
-    except Failure as failure:
-        print(f"startup_post: {failure}", file=sys.stderr)
-        return 1
-    return 0
+def run(folder):
+    return report(measure(folder))
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(post("startup_post", sys.argv, run))

@@ -1,7 +1,9 @@
 """ngspice runs and wrdata files, for every script of the project."""
 
 import math
+import os
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
@@ -84,3 +86,33 @@ def read_wrdata(path, columns, min_rows=2):
     if np.any(np.diff(table[:, 0]) <= 0):
         raise SpiceError(f"{path}: the first column does not rise")
     return table
+
+
+def read_columns(path, columns):
+    """A wrdata file as a dict of arrays by column name."""
+    table = read_wrdata(path, columns)
+    return {name: table[:, index] for index, name in enumerate(columns)}
+
+
+def pin_code(data, pins, supply="v(vdd)"):
+    """The code that the gain pins set at each time point, each pin read against half the supply."""
+    bits = [(data[pin] > data[supply] / 2).astype(int) << bit for bit, pin in enumerate(pins)]
+    return np.sum(bits, axis=0)
+
+
+# POST SCRIPTS
+def post(name, arguments, work):
+    """Runs work on the run folder (the first argument or SIGNOFF_DIR) and prints its text.
+
+    A SpiceError becomes a message on stderr and exit code 1, so a bad record never passes.
+    """
+    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: no SIGNOFF_DIR and no folder given", file=sys.stderr)
+        return 1
+    try:
+        print(work(Path(folder)))
+    except SpiceError as failure:
+        print(f"{name}: {failure}", file=sys.stderr)
+        return 1
+    return 0
