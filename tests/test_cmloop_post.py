@@ -259,10 +259,14 @@ def test_positive_feedback_fails(tmp_path, code):
 
 
 def test_cut_line_fails(tmp_path):
-    shutil.copy(CASES / "garbled_voltage.dat", full_set(tmp_path) / "cmloop_code2_voltage.dat")
+    # the last line stops after three of its seven fields, as in a run killed while writing
+    path = full_set(tmp_path) / "cmloop_code2_voltage.dat"
+    lines = path.read_text().splitlines()
+    lines[-1] = " ".join(lines[-1].split()[:3])
+    path.write_text("\n".join(lines) + "\n")
     done = run_script(tmp_path)
     assert done.returncode != 0
-    assert "code2_voltage" in done.stderr
+    assert f"code2_voltage.dat, line {len(lines)}: 3 fields, expected 7" in done.stderr
 
 
 @pytest.mark.parametrize("damage", ["header", "word", "nan", "empty", "frequencies"])
