@@ -19,6 +19,6 @@ Fix
 
 R_L went from 180 ohm to 158 ohm a half (res_high_po 5.73 um wide, 1.5 um long), which
 trades about 1.1 dB of full gain for bandwidth. The full gain keeps more than 5 dB over
-its 12 dB row at fast_hot, and the noise at full gain rose from 1.80 nV/rtHz to
-1.87 nV/rtHz at fast_hot. The lowest bandwidth on the extracted core became 445 MHz
+its 12 dB row at fast_hot. The full-gain noise at fast_hot is 1.87 nV/rtHz on the
+extracted core with 158 ohm, against 1.80 nV/rtHz on the schematic with 180 ohm. The lowest bandwidth on the extracted core became 445 MHz
 at slow_hot (``signoff run signoff/thovra.toml``).
