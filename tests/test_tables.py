@@ -64,3 +64,10 @@ def test_limits_without_corners_fail(tmp_path):
     path.write_text('kind = "models"\n')
     with pytest.raises(ValueError):
         corners.corners(path)
+
+
+def test_corner_header_with_a_seed_switches_mismatch_on():
+    typical = corners.corners()["typical"]
+    plain, seeded = corners.header(typical), corners.header(typical, seed=7)
+    assert "MC_MM_SWITCH=0" in plain and ".option seed" not in plain
+    assert "MC_MM_SWITCH=1" in seeded and ".option seed=7" in seeded

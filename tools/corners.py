@@ -17,7 +17,8 @@ def corners(path=LIMITS):
     return found
 
 
-def header(corner):
+def header(corner, seed=None):
+    """The models at a corner; with a seed, with mismatch switched on and that seed."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
     if not kit.is_dir():
         raise FileNotFoundError(f"{kit}: the kit's combined models are missing")
@@ -26,7 +27,7 @@ def header(corner):
     cap = {"high": "high", "low": "low"}.get(corner.get("cap"), "nom")
     rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
     lines = [
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        f".param MC_MM_SWITCH={0 if seed is None else 1} MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
         f".include {kit}/continuous/parameters_fet_{process}.spice",
         f".include {kit}/continuous/parameters_res_{res}.spice",
         f".include {kit}/continuous/parameters_cap_{cap}.spice",
@@ -39,6 +40,7 @@ def header(corner):
         f".include {kit}/rescap/{rescap}.spice",
         f".include {kit}/rescap/{rescap}__lin.spice",
         f".temp {corner['temp']}",
+        *([] if seed is None else [f".option seed={seed}"]),
         f".param vdd={corner['vdd']}",
     ]
     return "\n".join(lines) + "\n"
