@@ -55,3 +55,57 @@ check: test layout
 	for config in $(CONFIGS); do $(SIGNOFF) run -v $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# PLOTS
+# The datasheet's curves, each from its own runs. doc/noise_n.png reads
+# build/records/model_sweep/sweep.csv from make model-sweep, which is long and is not rerun here.
+.PHONY: plots
+
+PLOT_SAMPLES := 30
+
+plots: setup plots-layout
+	$(SIGNOFF) sim signoff/thovra.toml gain --corner typical -j $(JOBS) --out build/plots/gain
+	$(SIGNOFF) sim signoff/thovra.toml steps --corner typical --samples $(PLOT_SAMPLES) -j $(JOBS) --out build/plots/steps
+	$(SIGNOFF) sim signoff/thovra.toml cmloop --corner typical,slow_cold,slow_hot,fast_hot -j $(JOBS) --out build/plots/cmloop
+	$(PYTHON) tools/plots.py --samples $(PLOT_SAMPLES)
+
+# DATASHEET RECORDS
+# Figures that no locked row holds, on the sign-off netlists. The target reads the drawn core
+# as it stands and does not redraw it, so that it can run beside work that reads the GDS.
+.PHONY: records
+
+RECORDS_CONFIG := signoff/records/thovra.toml
+RECORDS_CORNERS := typical,slow_cold,slow_hot,fast_hot
+RECORDS_SAMPLES := 30
+
+records: setup
+	@test -f build/gds/core.gds || { echo "records: build/gds/core.gds is missing, so run make layout first" >&2; exit 1; }
+	mkdir -p build/records
+	for bench in compression supply cmrange; do \
+		$(SIGNOFF) sim $(RECORDS_CONFIG) $$bench --corner $(RECORDS_CORNERS) -j $(JOBS) \
+			--out build/records/$$bench > build/records/$$bench.log || { cat build/records/$$bench.log; exit 1; }; \
+	done
+	$(SIGNOFF) sim $(RECORDS_CONFIG) offset --corner typical --samples $(RECORDS_SAMPLES) -j $(JOBS) \
+		--out build/records/offset > build/records/offset.log || { cat build/records/offset.log; exit 1; }
+	$(SIGNOFF) sim $(RECORDS_CONFIG) supply --corner typical --samples $(RECORDS_SAMPLES) -j $(JOBS) \
+		--out build/records/supply_samples > build/records/supply_samples.log || { cat build/records/supply_samples.log; exit 1; }
+	@grep -hE "^(compression|supply|cmrange|offset) " build/records/compression.log build/records/supply.log \
+		build/records/cmrange.log build/records/offset.log build/records/supply_samples.log
+
+# MODEL RECORDS
+# Too long for CI. The sweep compares the model with the extracted circuit over N and source
+# resistance. The step-error distribution takes the segment spread from 30 seeds of a
+# fifteen-segment deck on the segment schematic, run outside signoff.
+.PHONY: model-sweep model-steps
+
+MODEL_DRAWS := 1000
+
+model-sweep: layout
+	$(SIGNOFF) sim signoff/records/thovra.toml model_sweep --corner typical --out build/records/model_sweep
+	cp build/records/model_sweep/spec/model_sweep/typical/sweep.csv build/records/model_sweep/sweep.csv
+
+model-steps: layout
+	$(SIGNOFF) sim signoff/thovra.toml model --corner typical --out build/records/model
+	$(PYTHON) model/mismatch.py --measure 30 --out build/records/segment_spread --jobs $(JOBS)
+	$(PYTHON) model/mismatch.py --model build/records/model/spec/model/typical/model.json \
+		--spread build/records/segment_spread --draws $(MODEL_DRAWS) --seed 1

@@ -13,6 +13,8 @@ Thovra gain, gain range and bandwidth
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let supply = @vdd[dc]
 let bw_min = 1e15
 let g_one = 0
@@ -29,6 +31,8 @@ while code <= 15
   alter vg3 dc = bit3
   ac dec 40 1meg 5g
   let gain = db(v(outp) - v(outn))
+* curve for the datasheet plot
+  wrdata gain_code{$&code}.dat gain
 * A failed meas keeps the value it had, so start from ones that fail the rows.
   let g10 = -1000
   let f3 = -1

@@ -76,7 +76,8 @@ worst noise corner, short gate fingers, probing under a layout fault, the CMFB i
 polarity) are answered as before: the vcas line carries at least 10 pF, the cmloop deck
 breaks the loop at the CMFB output, the stand-in has its own supply in every bench, the
 cmloop post script fails a loop with negative DC gain, and the layout fault aims at LVS.
-The model is not built yet (signoff/pending).
+The model carries every term of the noise budget and is judged against the extracted
+circuit at every corner (doc/model.rst).
 
 Second reading of the plan
 --------------------------
@@ -244,6 +245,41 @@ Review of the revision
      - moderate
      - pfet_01v8_lvt mirror loads in the CMFB.
      - signal_headroom (CMFB devices are judged).
+
+Model and planted circuit faults
+--------------------------------
+
+The model and the two circuit faults came after the core was drawn. The cases below were
+worked through while choosing what each check must catch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - The kit's MOS models carry no gate resistance, so input fingers made too wide would
+       pass every transistor row (8 fingers of 12 um give 0.39 to 0.48 nV/rtHz of gate
+       noise at full gain, against 0.11 with 48 of 2 um).
+     - The model's gate term from the finger geometry and the kit's poly and contact
+       resistances, with the project's gate_resistance row at 0.2 nV/rtHz.
+     - Fault input_wide_fingers, caught by gate_resistance.
+   * - A block schematic that no longer describes the drawn core (a segment tail at half
+       width) leaves every row on the extracted core unchanged.
+     - The model is built from the block schematics and compared with the extracted
+       circuit at every corner.
+     - Fault segment_tail_ratio, caught by model_agreement (3.4 dB to 3.9 dB).
+   * - The full-gain noise row does not see gross slips in the output stage: load
+       resistors from the 0.35 um cell (3.3 kohm) give 2.04 to 2.66 nV/rtHz (extracted
+       core, four corners), and an nfet_01v8 output pair at 0.15 um gives 2.98 nV/rtHz at
+       fast_hot (schematic).
+     - None. The design is not changed so that the noise row catches them.
+     - Not run as faults, and not run against the other rows.
+   * - A tail-current fault on the headroom bench took 11 minutes at one core, too long
+       for CI.
+     - Both circuit faults aim at the model bench, which takes about 45 s a corner.
+     - CI time in the README.
 
 Open after the revision
 -----------------------

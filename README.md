@@ -1,6 +1,6 @@
 # Thovra
 
-Thovra is a low-noise segmented variable-gain amplifier for the SKY130 receive path of an optical link. It sits between the transimpedance stage and the limiting amplifier. Fifteen identical transconductor segments work in parallel, and four static pins set how many of them are on. Each segment keeps its own tail current, so the input pairs that are on add their transconductance in amplitude and their channel noise in power. The input-referred noise therefore falls as the gain rises, by about 3 dB for each doubling of the segment count.
+Thovra is a low-noise segmented variable-gain amplifier for the SKY130 receive path of an optical link. It sits between the transimpedance stage and the limiting amplifier. Fifteen identical transconductor segments work in parallel, and four static pins set how many of them are on. Each segment keeps its own tail current, so the input pairs that are on add their transconductance in amplitude and their channel noise in power. The input-referred noise therefore falls as the gain rises. The input pairs' own noise falls 3 dB for each doubling of the segment count, and the total falls faster, because the stages after the pairs are referred back through the gain (doc/model.rst).
 
 An off segment steers its tail current to vdd through a second pair of cascodes, so the input pairs always conduct and the input capacitance and tail bias do not move with the gain code. A driver in each segment moves the two cascode gates as complementary ramps near vcas, so a code step commutates the current over about 40 ns. The bias block senses the input common mode and builds vcas on a replica of the input device, so the input pairs keep the same drain-source voltage over the input common-mode range. Every block is hand-written SPICE on the sky130A kit, sized from gm/ID and fT tables that `make tables` builds from ngspice sweeps. The core (transconductor and load) is drawn by a gdstk script, and every row is judged on its extracted netlist.
 
@@ -75,9 +75,12 @@ The transient benches (function, power, startup, glitch) drive the inputs with 1
 | code-step common-mode glitch (own row) | at most 50 mV | 816 | 841 | 725 | 793 |
 | code-step differential glitch (own row) | at most 3 mV | 11.2 | 14.7 | 12.5 | 8.6 |
 | noise at full gain, core configuration (core_noise) | at most 3.0 nV/rtHz | 1.12 to 1.87 over the four corners | | | |
-| model against transistors (model.noise_error_db) | at most 1 dB | not built | | | |
+| model against transistors (model.noise_error_db) | at most 1 dB | 0.002 | 0.025 | 0.032 | 0.021 |
+| gate-resistance term at full gain, model (model.gate_nv, own row) | at most 0.2 nV/rtHz | 0.106 | 0.093 | 0.116 | 0.116 |
 
 The stretch rows are printed and gate nothing. Both are met: full-gain noise at typical is 1.48 nV/rtHz against 2 nV/rtHz, and the worst of the 30 step-error samples is 0.215 dB against 0.25 dB.
+
+The datasheet (doc/datasheet.md) collects these rows with the figures that no row holds (compression, offset, supply rejection, input common-mode range) and the curves. The model (doc/model.rst) predicts the full-gain noise within 0.03 dB of the transistors at every corner from block simulations at the same corner, and its gate-resistance term stands for what the kit's models leave out.
 
 Three project rows are missed and stand in signoff/pending with their best figures: start-up at slow_cold, and both code-step glitch rows. The common-mode loop slews vgp too slowly for a code step of up to 1.9 mA a side, and the same late settling sets the start-up figure. Their design notes in doc/ record the attempts so far.
 
@@ -106,5 +109,9 @@ Both targets first install the Python packages in requirements.txt (numpy, pytes
 | `make crossings` | runs every block's shortest bench at the crossing corners of signoff/crossings/thovra.toml, on the schematic |
 | `make tables` | writes the gm/ID tables to build/tables |
 | `make device-noise` | runs the one-device noise checks of the input and output devices |
+| `make records` | runs the datasheet's compression, offset, supply-rejection and input common-mode benches (signoff/records/thovra.toml) into build/records |
+| `make model-sweep` | compares the model with the extracted circuit over N = 1 to 15 and source resistances of 0 to 500 ohm a side |
+| `make model-steps` | measures the segment spread with 30 seeds and runs the model's step law over 1000 mismatch draws |
+| `make plots` | writes the datasheet's curves into doc/ from sign-off runs (the noise plot reads the output of `make model-sweep`) |
 
 The whole `make check` took 25 minutes on 8 cores, most of it in the 60 mismatch samples of the step law and the transients on the extracted core. CI runs `.ci/run`, which calls `make check`.

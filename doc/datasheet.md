@@ -1,0 +1,161 @@
+# Thovra datasheet
+
+Thovra is a low-noise variable-gain amplifier for the SKY130 receive path of an optical link. It takes the differential output of the transimpedance stage and drives the limiting amplifier. Fifteen identical transconductor segments work in parallel on their own tail currents, and four static pins set how many are on. The gain runs from -2.4 dB with one segment to 21.0 dB with fifteen, and the input-referred noise falls from 13.5 nV/rtHz to 1.48 nV/rtHz as the gain rises (typical, 10 MHz).
+
+Every figure below names its source. "Extracted" is the whole circuit with the core (transconductor and load) from its extracted layout, capacitance only, and the bias, CMFB amplifier and output stage from their schematics. "Model" is the Python model of doc/model.rst, fitted to block simulations at the same corner. The sign-off runs are `signoff run signoff/thovra.toml` and `signoff run signoff/core.toml` (`make check`, and CI on a clean clone).
+
+## Block diagram
+
+```
+               g3 g2 g1 g0 (8, 4, 2, 1 segments)
+                     |
+ inp --+--> [ transconductor: 15 segments, gate drivers, keepers ] --+-- xp --> [ output ] --> outp
+ inn --+                                                             +-- xn --> [ stage  ] --> outn
+   |                                                                 |
+   |                 [ load: two 158 ohm halves, centre tap, degenerated pfet sources, Cc ]
+   |                       | tap                ^ vgp
+   |                       v                    |
+   |                 [ CMFB amplifier ] --------+
+   |                       ^ vcmref
+   +--> [ bias: input CM sense, replica vcas loop, held-drain references ] --> every tail, keeper and vcas
+         ^ iref
+```
+
+An off segment steers its tail current to vdd through a second pair of cascodes, so every input pair conducts at every code. The input capacitance, the tail bias and the supply current therefore do not move with the gain code. A code step commutates a segment's current over about 40 ns.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | input | differential input, 0.9 V common mode, from 50 ohm a side |
+| outp, outn | output | differential output, 1.60 V common mode at typical, non-inverting |
+| g0, g1, g2, g3 | input | static CMOS gain pins, enabling 1, 2, 4 and 8 segments |
+| iref | input | reference current of 50 uA, sunk by the pin |
+| vdd | supply | 1.71 V to 1.89 V |
+| vss | ground | |
+
+The gain code is g0 + 2 g1 + 4 g2 + 8 g3, and equals the number of segments on. Code 0 mutes the amplifier and holds the output common mode.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.71 V to 1.89 V |
+| Temperature | -40 C to 85 C |
+| Input common mode | 0.8 V to 1.0 V with every row met, 0.9 V nominal |
+| Source | 50 ohm a side, differential |
+| Load | the limiting amplifier's input pair (a copy of the output stage's pair on a 1 mA tail, on its own supply) |
+| Reference current | 50 uA into iref |
+| Gain pins | static CMOS levels, vss or vdd |
+
+The sign-off corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, high passives), slow_hot (ss, 1.71 V, 85 C, high passives) and fast_hot (ff, 1.89 V, 85 C, low passives). Mismatch rows use 30 fixed-seed samples.
+
+## Main figures
+
+Rows marked "own" are the project's rows beside the specification's. Noise is input-referred at 10 MHz with the 50 ohm source noise excluded, unless the row says otherwise. All figures are from the sign-off run of `signoff run signoff/thovra.toml`, except core_noise and the area, which are from `signoff run signoff/core.toml`.
+
+| Row | Limit | Typical | Worst | Corner of worst | Source |
+|---|---|---|---|---|---|
+| noise at full gain | at most 3.0 nV/rtHz | 1.48 | 1.87 | fast_hot | extracted |
+| noise at full gain, stretch | at most 2.0 nV/rtHz at typical | 1.48 | 1.48 | typical | extracted |
+| noise drop from 1 to 15 segments, source included | at least 9 dB at typical | 16.8 | 16.8 | typical | extracted |
+| full gain | at least 12 dB | 21.0 | 17.3 | fast_hot | extracted |
+| full gain at input common mode 0.8 V and 1.0 V (own) | at least 12 dB | 21.0 | 17.2 | fast_hot, 0.8 V | extracted |
+| gain range, 1 to 15 segments | at least 20 dB | 23.4 | 23.4 | slow_hot | extracted |
+| lowest -3 dB bandwidth over codes 1 to 15 | at least 400 MHz | 491 | 445 | slow_hot | extracted |
+| step error against 20 log10(N), 30 samples | at most 0.5 dB | 0.215 (worst sample) | 0.215 | typical, sample 23 | extracted |
+| step error, stretch | at most 0.25 dB | 0.215 | 0.215 | typical, sample 23 | extracted |
+| step error, 30 samples at fast_hot (own) | at most 0.5 dB | | 0.214 | fast_hot, sample 23 | extracted |
+| step error without mismatch (own) | at most 0.2 dB | 0.102 | 0.135 | slow_hot | extracted |
+| CM loop phase margin, codes 1 to 15 | at least 55 deg | 73.8 | 71.7 | fast_hot | extracted |
+| CM loop phase margin in mute (own) | at least 55 deg | 67.5 | 64.7 | fast_hot | extracted |
+| saturation margin of tails and steering devices | at least 0 mV at slow_cold | | 116.7 | slow_cold | extracted |
+| saturation margin of every judged device, input CM 0.8 V to 1.0 V (own) | at least 50 mV | 123.9 | 76.3 | slow_hot, 0.8 V | extracted |
+| tail current error, input CM 0.8 V and 1.0 V (own) | at most 5 % | 1.40 | 2.76 | slow_hot, 1.0 V | extracted |
+| supply power at full gain | at most 12 mW at typical | 9.76 | 9.76 | typical | extracted |
+| smallest gain step in the whole-circuit transient | at least 0.1 dB | 0.591 | 0.587 | slow_cold | extracted |
+| common-mode shift over the 16 codes | at most 25 mV | 9.3 | 11.2 | slow_hot | extracted |
+| model against transistors, full-gain noise | at most 1 dB | 0.002 | 0.032 | slow_hot | model and extracted |
+| gate-resistance term at full gain (own) | at most 0.2 nV/rtHz | 0.106 | 0.116 | slow_hot, fast_hot | model |
+| start-up, bias within 1 % after the supply ramp (own) | at most 1.0 us | 0.85 | 1.06, missed | slow_cold | extracted |
+| code-step common-mode glitch (own) | at most 50 mV | 816 | 841, missed | slow_cold | extracted |
+| code-step differential glitch (own) | at most 3 mV | 11.2 | 14.7, missed | slow_cold | extracted |
+| noise at full gain, core configuration (core_noise) | at most 3.0 nV/rtHz | 1.48 | 1.87 | fast_hot | extracted |
+
+Three of the project's own rows are missed and stand in signoff/pending with their best figures. Every row of the specification is met at every corner.
+
+The model gives the same figures from block simulations (model bench, `signoff sim signoff/thovra.toml model` at the four corners): full-gain noise 1.12 nV/rtHz to 1.87 nV/rtHz, noise drop 16.74 dB at typical against 16.78 dB on the transistors, and a systematic step error of 0.093 dB to 0.124 dB against 0.102 dB to 0.135 dB.
+
+## Gain and noise by code
+
+Typical corner. The gain is from `make plots` (gain bench, extracted). The noise is the amplifier's own with a noiseless 50 ohm source, from `make model-sweep` (extracted, with the model beside it).
+
+| Code (segments on) | 1 | 2 | 4 | 8 | 15 |
+|---|---|---|---|---|---|
+| gain at 10 MHz, dB | -2.41 | 3.60 | 9.61 | 15.60 | 21.01 |
+| -3 dB bandwidth, MHz | 502 | 502 | 501 | 498 | 491 |
+| input noise, nV/rtHz | 13.48 | 7.20 | 3.99 | 2.32 | 1.48 |
+| input noise, model, nV/rtHz | 13.42 | 7.17 | 3.98 | 2.32 | 1.48 |
+
+The noise falls by more than 3 dB for each doubling of N, because the stages after the input pairs are referred back through N times the segment transconductance and fall as 1/N^2. With the 50 ohm source's own noise counted, the doublings gain 5.4 dB, 4.8 dB and 4.0 dB, and with 500 ohm a side 4.6 dB, 3.3 dB and 1.7 dB (doc/model.rst).
+
+## Curves
+
+Gain against frequency at every code, typical, extracted (`make plots`):
+
+![gain against frequency](gain_frequency.png)
+
+Input noise against N at typical, transistors (extracted) beside the model and a line falling 3 dB a doubling (`make model-sweep`, then `make plots`):
+
+![noise against N](noise_n.png)
+
+Step-law deviation of the 30 mismatch samples at typical, extracted (`make plots`):
+
+![step error](step_error.png)
+
+Common-mode loop phase margin at every code and corner, extracted (`make plots`):
+
+![CM loop margin](cm_margin.png)
+
+The drawn core (`make plots-layout`):
+
+![core layout](core_layout.png)
+
+## Integration figures
+
+These figures have no row. Each comes from a bench that `make records` runs on the sign-off netlists (extracted core), with the run folder under build/records.
+
+| Figure | Typical | Range over the corners | Run |
+|---|---|---|---|
+| input 1 dB compression, code 1 | 165 mVpp | 145 (slow_cold) to 185 (slow_hot) | compression bench, four corners |
+| output at input compression, code 1 | 111 mVpp | 80 (fast_hot) to 154 (slow_cold) | compression bench |
+| input 1 dB compression, code 15 | 64 mVpp | 47 (slow_cold) to 83 (fast_hot) | compression bench |
+| output at input compression, code 15 | 643 mVpp | 541 (fast_hot) to 751 (slow_hot) | compression bench |
+| output offset, sigma over 30 samples, mute / code 1 / code 15 | 6.1 / 6.4 / 8.0 mV | largest sample 20.1 / 20.5 / 16.0 mV | offset bench, 30 samples at typical |
+| supply rejection at 10 MHz, differential, input-referred, code 1 / 15 | 78 / 80 dB | 77.5 to 80.9 dB nominal; 47.9 / 65.5 dB worst of 30 samples | supply bench, four corners and 30 samples |
+| supply to output common mode, input-referred, code 1 / 15 | -2.2 / 21.3 dB | -6.0 to 25.3 dB | supply bench |
+| input common-mode range, full gain within 1 dB of its 0.9 V value | 0.62 V to 1.48 V | 0.69 V to 1.36 V at every corner | cmrange bench, four corners |
+| start-up, bias within 1 % after the supply ramp | 0.85 us | 0.65 us (fast_hot) to 1.06 us (slow_cold) | startup row of the sign-off |
+| area of the drawn core | 93,118 um2 | | core.area_um2, `signoff run signoff/core.toml` |
+| supply power at full gain | 9.76 mW | | power row of the sign-off |
+
+- Compression is measured on the fundamental of a 10 MHz sine through the 50 ohm source, as differential peak-to-peak voltage at the pins.
+- The output offset comes mostly from the output stage and the load, because mute already carries 6 mV. Referred to the input, the code-15 sigma is about 0.7 mV.
+- Only vdd carries ripple in the supply bench. The output common mode follows vdd at about 0.97 V/V through the output stage's resistor loads, so the common-mode figure is small at code 1. The limiting amplifier must reject it.
+- The common-mode range beyond 0.8 V to 1.0 V is judged by gain only. The saturation margins are verified from 0.8 V to 1.0 V (signal_headroom row).
+- The bias, CMFB amplifier and output stage are not drawn, so the IP's area is the core's plus theirs. The supply current does not change with the code by design, because an off segment's tail current flows to vdd through its off cascodes. Power is measured at full gain only.
+
+## Change from the bipolar form
+
+The technique comes from bipolar audio preamplifiers, whose input stage is N identical transistors in parallel. Leach's report (Noise Relations for Parallel Connected Transistors) works out both forms, and Thovra departs from the bipolar one as follows.
+
+- In a bipolar stage the base current carries shot and flicker noise, so paralleling at a fixed total current reduces only the noise of the base spreading resistance, and at a fixed current per device an optimum N exists once the source resistance counts (sections 1.2 to 1.4). A MOSFET has no gate current noise, and N MOSFETs sharing one fixed current are only one wider device (section 2.1). Thovra therefore keeps the current of every device constant (section 2.2) and switches whole segments, each with its own tail.
+- The bipolar input current noise grows with N. Thovra's only input current term is the channel noise flowing into the gate capacitance, and an off segment keeps its pair biased, so that capacitance and this term stay the same at every code.
+- The base spreading resistance becomes the gate resistance. The kit's MOS models carry none, so the input devices are split into 48 fingers of 2 um each, contacted at one end, and the model carries the term from the finger geometry (0.11 nV/rtHz at full gain, against the project's 0.2 nV/rtHz row).
+- At a constant current per device, the stage current of the report's circuit grows with N. Here the off segments' current is steered to vdd instead of switched off, so the supply current is the same at every code and the input's capacitance and bias do not move with the gain.
+
+## Not built
+
+- The automatic gain loop of a later version, which closes a peak detector and a small controller around the gain pins, is not part of this IP. The pins are static, and there is no clocked logic.
+- Three of the project's own rows are missed (start-up at slow_cold, and both code-step glitch rows). The common-mode loop slews vgp slowly when a code step changes the load current by up to 1.9 mA a side, and the same late settling sets the start-up figure. The design notes in doc/ record the attempts, and doc/design_review.rst proposes a load whose current does not change with the code.
+- Only the core is drawn. The bias, CMFB amplifier and output stage are judged from their schematics, with junction areas and wire-load estimates.
