@@ -208,7 +208,7 @@ def load_sweep_deck(header, blocks, vdd):
     lines = preamble("load, current against vgp", header, blocks, ["load.spice"])
     lines += ["vgp vgp 0 dc 0", "xload xp xn tap vgp vdd 0 load"] + HELD
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"dc vgp 0 {vdd:.4f} 0.002", "wrdata load_sweep.txt i(vdp)", "quit", ".endc", ".end"]
+              f"dc vgp 0 {vdd:.4f} 0.005", "wrdata load_sweep.txt i(vdp)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
