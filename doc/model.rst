@@ -82,7 +82,8 @@ Agreement with the transistors
 ------------------------------
 
 From ``signoff sim signoff/thovra.toml model --corner typical,slow_cold,slow_hot,fast_hot``
-(run folder build/records/model_corners). The transistor figure is the whole circuit with
+(run folder build/records/model_corners), and the sign-off in ``.ci/run`` on commit f591ca1
+gave the same figures. The transistor figure is the whole circuit with
 the extracted core, set up as the noise bench sets it up, and it equals the noise row's
 figure at every corner. The step error of the transistors is the step_error_systematic row
 of the last whole sign-off run.

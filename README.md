@@ -49,7 +49,7 @@ The amplifier is non-inverting. A rising inp lowers xp and raises outp, so outp 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/thovra.toml` (the sign-off of `make check`) on the present netlists, and `.ci/run` on a clean clone gave the same worst figures. The core (transconductor and load) is simulated from its extracted layout, capacitance only, and the bias, CMFB amplifier and output stage from their schematics, which carry junction areas and an estimate of the vbn wire. The core-alone noise row comes from `signoff run signoff/core.toml` on the same layout.
+Every figure below comes from `signoff run signoff/thovra.toml` (the sign-off of `make check`) in `.ci/run` on a clean clone of commit f591ca1, on the present netlists. The run before it, without the model, gave the same figures for every other row. The core (transconductor and load) is simulated from its extracted layout, capacitance only, and the bias, CMFB amplifier and output stage from their schematics, which carry junction areas and an estimate of the vbn wire. The core-alone noise row comes from `signoff run signoff/core.toml` on the same layout.
 
 The transient benches (function, power, startup, glitch) drive the inputs with 1 ns edges through 50 ohm per side. The small-signal benches (noise, gain, steps, cmloop) use an AC source through the same 50 ohm, where edges do not apply. Rows with an input common-mode range give the worse of 0.8 V and 1.0 V (and 0.9 V where marked).
 
@@ -84,7 +84,7 @@ The datasheet (doc/datasheet.md) collects these rows with the figures that no ro
 
 Three project rows are missed and stand in signoff/pending with their best figures: start-up at slow_cold, and both code-step glitch rows. The common-mode loop slews vgp too slowly for a code step of up to 1.9 mA a side, and the same late settling sets the start-up figure. Their design notes in doc/ record the attempts so far.
 
-The drawn core is 93,118 um2 (core.area_um2, from the LVS of `signoff run signoff/core.toml`) and carries 7,078 fF of extracted wiring capacitance. Its layout is shown in doc/core_layout.png, made by `make plots-layout`. The same configuration passes both DRC decks with no violation and matches LVS (344 devices, 15 ports), and its planted layout fault (one segment's on-cascode drains crossed) is caught by LVS.
+The drawn core is 93,118 um2 (core.area_um2, from the LVS of `signoff run signoff/core.toml`) and carries 7,078 fF of extracted wiring capacitance. Its layout is shown in doc/core_layout.png, made by `make plots-layout`. The same configuration passes both DRC decks with no violation and matches LVS (344 devices, 15 ports), and its planted layout fault (one segment's on-cascode drains crossed) is caught by LVS. The two planted circuit faults of signoff/thovra.toml are caught too: input devices of 8 fingers of 12 um by the gate_resistance row (0.39 to 0.48 nV/rtHz), and a segment schematic with its tail at half width by model_agreement (3.4 dB to 3.9 dB).
 
 Before the corners were closed, every block's shortest bench was run at six crossings of the supply, temperature, process and passive corners (doc/crossings.rst, schematic). Each design failure met so far has a note in doc/, and the design review record is doc/design_review.rst.
 
@@ -114,4 +114,4 @@ Both targets first install the Python packages in requirements.txt (numpy, pytes
 | `make model-steps` | measures the segment spread with 30 seeds and runs the model's step law over 1000 mismatch draws |
 | `make plots` | writes the datasheet's curves into doc/ from sign-off runs (the noise plot reads the output of `make model-sweep`) |
 
-The whole `make check` took 25 minutes on 8 cores, most of it in the 60 mismatch samples of the step law and the transients on the extracted core. CI runs `.ci/run`, which calls `make check`.
+The whole `make check` took 26 minutes on 8 cores, most of it in the 60 mismatch samples of the step law and the transients on the extracted core. CI runs `.ci/run`, which calls `make check`.

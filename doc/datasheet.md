@@ -52,35 +52,35 @@ The sign-off corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C
 
 ## Main figures
 
-Rows marked "own" are the project's rows beside the specification's. Noise is input-referred at 10 MHz with the 50 ohm source noise excluded, unless the row says otherwise. All figures are from the sign-off run of `signoff run signoff/thovra.toml`, except core_noise and the area, which are from `signoff run signoff/core.toml`.
+Rows marked "own" are the project's rows beside the specification's. Noise is input-referred at 10 MHz with the 50 ohm source noise excluded, unless the row says otherwise. The run column names the sign-off that made each figure: "thovra" is `signoff run signoff/thovra.toml` and "core" is `signoff run signoff/core.toml`, both from `.ci/run` on a clean clone of commit f591ca1 (26 minutes on 8 cores).
 
-| Row | Limit | Typical | Worst | Corner of worst | Source |
-|---|---|---|---|---|---|
-| noise at full gain | at most 3.0 nV/rtHz | 1.48 | 1.87 | fast_hot | extracted |
-| noise at full gain, stretch | at most 2.0 nV/rtHz at typical | 1.48 | 1.48 | typical | extracted |
-| noise drop from 1 to 15 segments, source included | at least 9 dB at typical | 16.8 | 16.8 | typical | extracted |
-| full gain | at least 12 dB | 21.0 | 17.3 | fast_hot | extracted |
-| full gain at input common mode 0.8 V and 1.0 V (own) | at least 12 dB | 21.0 | 17.2 | fast_hot, 0.8 V | extracted |
-| gain range, 1 to 15 segments | at least 20 dB | 23.4 | 23.4 | slow_hot | extracted |
-| lowest -3 dB bandwidth over codes 1 to 15 | at least 400 MHz | 491 | 445 | slow_hot | extracted |
-| step error against 20 log10(N), 30 samples | at most 0.5 dB | 0.215 (worst sample) | 0.215 | typical, sample 23 | extracted |
-| step error, stretch | at most 0.25 dB | 0.215 | 0.215 | typical, sample 23 | extracted |
-| step error, 30 samples at fast_hot (own) | at most 0.5 dB | | 0.214 | fast_hot, sample 23 | extracted |
-| step error without mismatch (own) | at most 0.2 dB | 0.102 | 0.135 | slow_hot | extracted |
-| CM loop phase margin, codes 1 to 15 | at least 55 deg | 73.8 | 71.7 | fast_hot | extracted |
-| CM loop phase margin in mute (own) | at least 55 deg | 67.5 | 64.7 | fast_hot | extracted |
-| saturation margin of tails and steering devices | at least 0 mV at slow_cold | | 116.7 | slow_cold | extracted |
-| saturation margin of every judged device, input CM 0.8 V to 1.0 V (own) | at least 50 mV | 123.9 | 76.3 | slow_hot, 0.8 V | extracted |
-| tail current error, input CM 0.8 V and 1.0 V (own) | at most 5 % | 1.40 | 2.76 | slow_hot, 1.0 V | extracted |
-| supply power at full gain | at most 12 mW at typical | 9.76 | 9.76 | typical | extracted |
-| smallest gain step in the whole-circuit transient | at least 0.1 dB | 0.591 | 0.587 | slow_cold | extracted |
-| common-mode shift over the 16 codes | at most 25 mV | 9.3 | 11.2 | slow_hot | extracted |
-| model against transistors, full-gain noise | at most 1 dB | 0.002 | 0.032 | slow_hot | model and extracted |
-| gate-resistance term at full gain (own) | at most 0.2 nV/rtHz | 0.106 | 0.116 | slow_hot, fast_hot | model |
-| start-up, bias within 1 % after the supply ramp (own) | at most 1.0 us | 0.85 | 1.06, missed | slow_cold | extracted |
-| code-step common-mode glitch (own) | at most 50 mV | 816 | 841, missed | slow_cold | extracted |
-| code-step differential glitch (own) | at most 3 mV | 11.2 | 14.7, missed | slow_cold | extracted |
-| noise at full gain, core configuration (core_noise) | at most 3.0 nV/rtHz | 1.48 | 1.87 | fast_hot | extracted |
+| Row | Limit | Typical | Worst | Corner of worst | Source | Run |
+|---|---|---|---|---|---|---|
+| noise at full gain | at most 3.0 nV/rtHz | 1.48 | 1.87 | fast_hot | extracted | thovra |
+| noise at full gain, stretch | at most 2.0 nV/rtHz at typical | 1.48 | 1.48 | typical | extracted | thovra |
+| noise drop from 1 to 15 segments, source included | at least 9 dB at typical | 16.8 | 16.8 | typical | extracted | thovra |
+| full gain | at least 12 dB | 21.0 | 17.3 | fast_hot | extracted | thovra |
+| full gain at input common mode 0.8 V and 1.0 V (own) | at least 12 dB | 21.0 | 17.2 | fast_hot, 0.8 V | extracted | thovra |
+| gain range, 1 to 15 segments | at least 20 dB | 23.4 | 23.4 | slow_hot | extracted | thovra |
+| lowest -3 dB bandwidth over codes 1 to 15 | at least 400 MHz | 491 | 445 | slow_hot | extracted | thovra |
+| step error against 20 log10(N), 30 samples | at most 0.5 dB | 0.215 (worst sample) | 0.215 | typical, sample 23 | extracted | thovra |
+| step error, stretch | at most 0.25 dB | 0.215 | 0.215 | typical, sample 23 | extracted | thovra |
+| step error, 30 samples at fast_hot (own) | at most 0.5 dB | | 0.214 | fast_hot, sample 23 | extracted | thovra |
+| step error without mismatch (own) | at most 0.2 dB | 0.102 | 0.135 | slow_hot | extracted | thovra |
+| CM loop phase margin, codes 1 to 15 | at least 55 deg | 73.8 | 71.7 | fast_hot | extracted | thovra |
+| CM loop phase margin in mute (own) | at least 55 deg | 67.5 | 64.7 | fast_hot | extracted | thovra |
+| saturation margin of tails and steering devices | at least 0 mV at slow_cold | | 116.7 | slow_cold | extracted | thovra |
+| saturation margin of every judged device, input CM 0.8 V to 1.0 V (own) | at least 50 mV | 123.9 | 76.3 | slow_hot, 0.8 V | extracted | thovra |
+| tail current error, input CM 0.8 V and 1.0 V (own) | at most 5 % | 1.40 | 2.76 | slow_hot, 1.0 V | extracted | thovra |
+| supply power at full gain | at most 12 mW at typical | 9.76 | 9.76 | typical | extracted | thovra |
+| smallest gain step in the whole-circuit transient | at least 0.1 dB | 0.591 | 0.587 | slow_cold | extracted | thovra |
+| common-mode shift over the 16 codes | at most 25 mV | 9.3 | 11.2 | slow_hot | extracted | thovra |
+| model against transistors, full-gain noise | at most 1 dB | 0.002 | 0.032 | slow_hot | model and extracted | thovra |
+| gate-resistance term at full gain (own) | at most 0.2 nV/rtHz | 0.106 | 0.116 | slow_hot, fast_hot | model | thovra |
+| start-up, bias within 1 % after the supply ramp (own) | at most 1.0 us | 0.85 | 1.06, missed | slow_cold | extracted | thovra |
+| code-step common-mode glitch (own) | at most 50 mV | 816 | 841, missed | slow_cold | extracted | thovra |
+| code-step differential glitch (own) | at most 3 mV | 11.2 | 14.7, missed | slow_cold | extracted | thovra |
+| noise at full gain, core configuration (core_noise) | at most 3.0 nV/rtHz | 1.48 | 1.87 | fast_hot | extracted | core |
 
 Three of the project's own rows are missed and stand in signoff/pending with their best figures. Every row of the specification is met at every corner.
 
