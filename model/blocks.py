@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 import headroom  # noqa: E402
 import spice  # noqa: E402
-from noise import (FREQUENCY, SEGMENTS, Circuit, Gate, Keepers, Load, OutputStage,  # noqa: E402
+from noise import (FREQUENCY, Circuit, Gate, Keepers, Load, OutputStage,  # noqa: E402
                    Segment, segments_on)
 
 BLOCKS = ROOT / "ip"
@@ -261,6 +261,9 @@ def circuit_deck(header, netlist, blocks):
 # RUNS
 def run(deck, name, folder):
     path = (Path(folder) / f"{name}.sp").resolve()
+    # Results of an earlier run in the same folder must not stand in for this one's.
+    for result in re.findall(r"(?:>|wrdata)\s+(\S+)", deck):
+        (path.parent / result).unlink(missing_ok=True)
     path.write_text(deck)
     try:
         spice.run(path, Path(folder) / f"{name}.log")

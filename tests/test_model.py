@@ -320,3 +320,12 @@ def test_sweep_summary_names_the_worst_case_in_either_order(order):
     assert "sweep_error_db = 0.8279" in text
     assert f"N = {table[3]['n']}, {table[3]['rs_ohm']} ohm" in text
     assert "1 to 2: 3.01 dB" in text
+
+
+def test_a_run_clears_its_own_earlier_results(tmp_path):
+    blocks.write_start_up(tmp_path)
+    write(tmp_path / "result.txt", "value = 1.0\n")
+    # the deck stops before its print, as a run cut short would
+    deck = "* cut deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nquit\nprint v(a) > result.txt\n.endc\n.end\n"
+    blocks.run(deck, "quiet", tmp_path)
+    assert not (tmp_path / "result.txt").exists()
