@@ -42,7 +42,7 @@ The gain code is g0 + 2 g1 + 4 g2 + 8 g3, and equals the number of segments on. 
 |---|---|
 | Supply | 1.71 V to 1.89 V |
 | Temperature | -40 C to 85 C |
-| Input common mode | 0.8 V to 1.0 V with every row met, 0.9 V nominal |
+| Input common mode | 0.8 V to 1.0 V, 0.9 V nominal (the full-gain, saturation and tail-current rows are judged at both ends, the other rows at 0.9 V) |
 | Source | 50 ohm a side, differential |
 | Load | the limiting amplifier's input pair (a copy of the output stage's pair on a 1 mA tail, on its own supply) |
 | Reference current | 50 uA into iref |
