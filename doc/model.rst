@@ -50,8 +50,8 @@ same vbn, vcas and vbo as in the circuit, and holds xp and xn at vcmref through 
    * - Parameter
      - Meaning
      - Block simulation
-   * - G, C_in, Y_s
-     - segment transconductance, gate capacitance of one input, output admittance
+   * - G, C_in / 15, Y_s
+     - segment transconductance, gate capacitance of one of its inputs, output admittance
      - one segment, on: AC at 10 MHz from the input and from the held drains
    * - S_th, S_f, S_r
      - input pair channel and flicker noise, and the cascodes, tail and driver
@@ -74,8 +74,9 @@ same vbn, vcas and vbo as in the circuit, and holds xp and xn at vcmref through 
      - the segment schematic, and the layout's device table for the contacted end
 
 The kit's MOS models carry no gate resistance and the extraction is capacitance only, so
-the gate term is the model's alone. The common-mode sources (segment tails, CMFB amplifier,
-bias) cancel in the differential output and are left out. The model carries no wiring
+the gate term is the model's alone. The CMFB amplifier and the bias block act on the common
+mode only, so their noise cancels in the differential output and the model leaves them out.
+The segment's tail sits in S_r, where it cancels likewise. The model carries no wiring
 capacitance, which the agreement below shows it does not need at 10 MHz.
 
 Agreement with the transistors
