@@ -247,12 +247,16 @@ def output_deck(header, blocks):
     return "\n".join(lines) + "\n"
 
 
+def circuit_preamble(title, header, netlist, blocks, source_noise=False):
+    """The whole circuit, set up as the noise bench sets it up, up to its control block."""
+    return [f"* model: {title}", f".include {Path(header).resolve()}",
+            headroom.circuit_text(blocks, netlist), f".include {(BENCHES / 'limiting_amp.spice').resolve()}",
+            f".param vcm={INPUT_CM}", f".param source_noise={int(source_noise)}",
+            f".include {(BENCHES / 'ac_setup.spice').resolve()}", ".control", "set num_threads=1"]
+
+
 def circuit_deck(header, netlist, blocks):
-    """The whole circuit at full gain, set up as the noise bench sets it up."""
-    lines = ["* model: whole circuit, full-gain noise", f".include {Path(header).resolve()}",
-             headroom.circuit_text(blocks, netlist), f".include {(BENCHES / 'limiting_amp.spice').resolve()}",
-             f".param vcm={INPUT_CM}", ".param source_noise=0", f".include {(BENCHES / 'ac_setup.spice').resolve()}",
-             ".control", "set num_threads=1", "let supply = @vdd[dc]"]
+    lines = circuit_preamble("whole circuit, full-gain noise", header, netlist, blocks) + ["let supply = @vdd[dc]"]
     lines += [f"alter vg{bit} dc = supply" for bit in range(4)]
     lines += [f"noise v(outp, outn) vin {SPOT}", "print inoise_spectrum > circuit_noise.txt", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -364,11 +368,12 @@ def characterise(header, folder, temperature, vdd, blocks=BLOCKS, pdk_root=None)
     keepers = fit_keepers(folder)
     output = fit_output(folder)
     run(load_sweep_deck(header, blocks, vdd), "load_sweep", folder)
-    volts = gate_volts_for(folder / "load_sweep.txt", load_currents(segment, keepers))
+    currents = load_currents(segment, keepers)
+    volts = gate_volts_for(folder / "load_sweep.txt", currents)
     run(load_deck(header, blocks, volts), "load", folder)
     loads = fit_loads(folder, volts)
     for code, load in loads.items():
-        if abs(load.current / load_currents(segment, keepers)[code] - 1) > 0.01:
+        if abs(load.current / currents[code] - 1) > 0.01:
             raise ModelError(f"code {code}: the load source carries {load.current * 1e6:.1f} uA, not the code's current")
     return Circuit(temperature=temperature, segment=segment, loads=loads, keepers=keepers, output=output,
                    gate=input_gate(blocks, pdk_root))

@@ -30,13 +30,9 @@ def file_name(resistance, source_noise, code):
 
 
 def sweep_deck(header, netlist, blocks_folder, vdd, resistance, source_noise):
-    lines = ["* model sweep: whole circuit against N and source resistance", f".include {Path(header).resolve()}",
-             blocks.headroom.circuit_text(blocks_folder, netlist),
-             f".include {(blocks.BENCHES / 'limiting_amp.spice').resolve()}",
-             f".param vcm={blocks.INPUT_CM}", f".param source_noise={int(source_noise)}",
-             f".include {(blocks.BENCHES / 'ac_setup.spice').resolve()}",
-             ".control", "set num_threads=1",
-             f"alter @rsp[resistance] = {resistance or SHORT:g}", f"alter @rsn[resistance] = {resistance or SHORT:g}"]
+    lines = blocks.circuit_preamble("whole circuit against N and source resistance", header, netlist,
+                                    blocks_folder, source_noise)
+    lines += [f"alter @rsp[resistance] = {resistance or SHORT:g}", f"alter @rsn[resistance] = {resistance or SHORT:g}"]
     for code in CODES:
         lines += [f"alter vg{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
         lines += [f"noise v(outp, outn) vin {blocks.SPOT}",
