@@ -23,10 +23,14 @@ GROUND = "0"
 ROLES = {("segment", "xm3"): "tail", ("output_stage", "xm3"): "tail", ("cmfb", "xm3"): "tail",
          ("segment", "xm4"): "on", ("segment", "xm5"): "on",
          ("segment", "xm6"): "off", ("segment", "xm7"): "off",
+         ("segment", "xm10"): "on", ("segment", "xm11"): "on",
+         ("segment", "xm12"): "off", ("segment", "xm13"): "off",
+         ("segment", "xm8"): "unit", ("segment", "xm9"): "unit",
+         ("load", "xm1"): "trim", ("load", "xm2"): "trim",
          ("transconductor", "xm2"): "keeper", ("transconductor", "xm4"): "keeper",
          ("cmfb", "xm9"): "cmfb"}
 LOCKED_ROLES = ("tail", "on", "off", "keeper")
-ROLE_COUNTS = {"tail": 17, "on": 30, "off": 30, "keeper": 2, "cmfb": 1}
+ROLE_COUNTS = {"tail": 17, "on": 60, "off": 60, "keeper": 2, "cmfb": 1, "unit": 30, "trim": 2}
 
 # DEVICES THAT NEED NOT BE SATURATED
 # Every other transistor counts in the signal-path figure.
@@ -40,11 +44,19 @@ EXEMPT = {("bias", "xm11"): "start-up clamp, off in operation",
           ("steer_driver", "xm8"): "limiter, in triode at zero current once the on gate reaches vcas",
           ("steer_driver", "xm9"): "limiter, in triode at zero current once the on gate reaches vcas",
           ("steer_driver", "xm12"): "off-level clamp, at zero volts on the on side",
-          ("steer_driver", "xm13"): "off-level clamp, at zero volts on the on side"}
+          ("steer_driver", "xm13"): "off-level clamp, at zero volts on the on side",
+          ("steer_driver", "xm14"): "pull-down pair, a switch",
+          ("steer_driver", "xm15"): "pull-down pair, a switch",
+          ("steer_driver", "xm17"): "pull-up switch",
+          ("steer_driver", "xm18"): "pull-up switch",
+          ("steer_driver", "xm19"): "limiter, in triode at zero current once the off gate reaches vcr",
+          ("steer_driver", "xm20"): "limiter, in triode at zero current once the off gate reaches vcr",
+          ("steer_driver", "xm23"): "off-level clamp, at zero volts on the off side",
+          ("steer_driver", "xm24"): "off-level clamp, at zero volts on the off side"}
 
 # TAIL CURRENT TARGETS, AMPERES
 TARGETS = {("segment", "xm3"): 250e-6, ("cmfb", "xm3"): 12.5e-6, ("output_stage", "xm3"): 1e-3,
-           ("transconductor", "xm2"): 150e-6, ("transconductor", "xm4"): 150e-6}
+           ("transconductor", "xm2"): 25e-6, ("transconductor", "xm4"): 25e-6}
 
 # BENCH NETS ON THE THOVRA PINS
 DUT_CONNECTIONS = {"inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
@@ -460,7 +472,7 @@ def report(points, probe=False):
              f"tail_error_pct = {abs(off_target.error_pct):.3f}",
              f"furthest tail {off_target.device.path} at code {off_target.code}: "
              f"{abs(off_target.current) * 1e6:.2f} uA against {off_target.device.target * 1e6:.2f} uA"]
-    for role in ("tail", "keeper", "on", "off", "signal"):
+    for role in ("tail", "keeper", "on", "off", "unit", "trim", "signal"):
         group = [p for p in points if p.device.role == role]
         if group:
             lines.append(f"least in {role} devices {describe(worst(group))}")

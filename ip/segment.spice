@@ -1,6 +1,6 @@
 * Thovra unit transconductor segment
 .include steer_driver.spice
-.subckt segment inp inn xp xn g vbn vcas vdd vss
+.subckt segment inp inn xp xn g vbn vcas vcr vgl vdd vss
 
 * INPUT PAIR
 * 125 uA a side at gm/ID near 20, with the gate area of the first cut's 64/0.5
@@ -20,7 +20,24 @@ xm5 xn gon dn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd
 xm6 vdd goff dp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm7 vdd goff dn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* LOAD UNITS
+* 125 uA each from the vgl line, at gm/ID 6 to 8 for low drain noise; VDSAT 0.28 V at slow_hot
+xm8 up vgl sp vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xm9 un vgl sn vdd sky130_fd_pr__pfet_01v8 w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+
+* DEGENERATION
+* about 640 ohm, 80 mV at 125 uA, which roughly halves the units' drain noise current
+xr1 vdd sp vss sky130_fd_pr__res_high_po w=1.41 l=2
+xr2 vdd sn vss sky130_fd_pr__res_high_po w=1.41 l=2
+
+* LOAD STEERING CASCODES
+* on pair to xp and xn, off pair to ground; 64/0.35 keeps VDSAT under 0.2 V at slow_hot
+xm10 xp hon up vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xm11 xn hon un vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xm12 vss hoff up vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xm13 vss hoff un vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+
 * CASCODE GATE DRIVER
-xdrv g gon goff vbn vcas vdd vss steer_driver
+xdrv g gon goff hon hoff vbn vcas vcr vdd vss steer_driver
 
 .ends segment

@@ -1,18 +1,18 @@
 * Thovra cascode gate driver
-.subckt steer_driver g gon goff vbn vcas vdd vss
+.subckt steer_driver g gon goff hon hoff vbn vcas vcr vdd vss
 
 * INPUT INVERTER
 xm1 gb g vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2 gb g vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* PULL-DOWN PAIR AND SINK
+* NFET GATES: PULL-DOWN PAIR AND SINK
 * 1.5/1 holds 1.17 uA within 2 % over the corners. A 1/0.5 sink drifts by 25 % and takes
 * the ramp slope with it.
 xm3 goff g sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm4 gon gb sn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm5 sn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* PULL-UP SWITCHES AND LIMITERS
+* NFET GATES: PULL-UP SWITCHES AND LIMITERS
 * The limiters carry three times the bias current, so the rising gate leads the falling one
 * and both gates stay near vcas while the current commutates. Close to vcas the limiter
 * enters triode, which lands the on level on vcas within a few nanoseconds.
@@ -22,22 +22,41 @@ xm7 poff g vcas vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 xm8 gon pb pon vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xm9 goff pb poff vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
-* LIMITER BIAS
+* NFET GATES: LIMITER BIAS
 * pfet_01v8_lvt here and in the limiters, because a pfet_01v8 diode leaves the bias sink
 * 41 mV from triode at slow_cold
 xm10 pb pb vcas vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm11 pb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* OFF-LEVEL CLAMPS
+* NFET GATES: OFF-LEVEL CLAMPS
 * The sink current through the clamp holds the off gate 0.50 V (fast_hot) to 0.72 V
 * (slow_cold) below vcas. The clamp on the on gate sees no voltage and carries nothing.
 xm12 vcas vcas gon vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm13 vcas vcas goff vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* RAMP CAPACITORS
+* NFET GATES: RAMP CAPACITORS
 * Returned to vcas, so the charge that a ramp moves stays on the line and the on level
-* follows vcas at every frequency. 0.29 pF sets 3.4 mV/ns to 4.7 mV/ns on the falling gate.
+* follows vcas at every frequency.
 xc1 gon vcas sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xc2 goff vcas sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* PFET GATES
+* The same ramp circuit once more, on the vcr line. hon is low and hoff high while the
+* segment is on, so hon takes the place of goff and hoff that of gon. Both circuits switch
+* from the same inverter edge with equal currents and equal clamp drops, so the pfet pair
+* crosses at the moment the nfet pair does.
+xm14 hon g sh vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm15 hoff gb sh vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm16 sh vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm17 qf gb vcr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm18 qn g vcr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm19 hoff pc qf vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xm20 hon pc qn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xm21 pc pc vcr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm22 pc vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm23 vcr vcr hoff vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm24 vcr vcr hon vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc3 hoff vcr sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc4 hon vcr sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 .ends steer_driver
