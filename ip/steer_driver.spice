@@ -56,7 +56,7 @@ xm21 pc pc vcr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd
 xm22 pc vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm23 vcr vcr hoff vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm24 vcr vcr hon vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc3 hoff vcr sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xc4 hon vcr sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc3 hoff vcr sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+xc4 hon vcr sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
 .ends steer_driver
