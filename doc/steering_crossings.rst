@@ -1,0 +1,50 @@
+Steering crossings of the tracking load
+=======================================
+
+Each segment now steers its own pair of load units as well as its tail. The nfet cascode gates (gon, goff) ramp between vcas and one clamp drop below it, as before. The pfet cascode gates (hon, hoff) are driven by a second copy of the same ramp circuit in the driver, hung from the vcr line instead of vcas. Both copies switch from the same inverter edge, with equal sink currents, equal limiters and equal clamps, so the two pairs commutate together when the ramps match.
+
+Swapped nfet gates
+------------------
+
+We first checked whether the pfet cascodes could take the nfet gates directly (hon on goff, hoff on gon), which would make the crossings coincide by construction. The pfet cascode source then sits at goff's low level plus the cascode's VSG. goff's low level follows vcas, which follows the input common mode, so that source moves 0.18 V over an input common mode of 0.8 V to 1.0 V. From operating points of the present bias (schematic, scratch decks) and one-device runs of a 64/0.35 um pfet_01v8_lvt at 125 uA:
+
+- at fast_hot and 0.8 V the cascode source sits near 1.05 V against the 1.27 V that xp (1.008 V) and a 0.21 V VDSAT with 50 mV of margin need
+- at slow_hot and 1.0 V it sits near 1.34 V, which leaves the unit less than its 0.28 V VDSAT
+
+The levels do not fit, so the pfet gates get their own line.
+
+The vcr line
+------------
+
+vcr is a pfet_01v8_lvt diode (64/0.35 um) under vdd, with a 10 uA bleed. Its drop tracks the cascodes' VSG over the corners, so the unit drain (up) lands inside its window at every corner and input common mode. The drivers' clamps draw a steady 17.5 uA from vcr in every code.
+
+========================  =========  =========  ========  ========
+off unit drain, up (V)    typical    slow_cold  slow_hot  fast_hot
+========================  =========  =========  ========  ========
+window low end            1.18       1.09       1.16      1.27
+window high end           1.42       1.35       1.29      1.49
+operating point           1.28       1.14       1.21      1.44
+========================  =========  =========  ========  ========
+
+The window is xp plus the cascode's VDSAT plus 50 mV, up to vdd less the degeneration, the unit's VDSAT and 50 mV (scratch operating points, schematic, input common mode 0.8 V and 1.0 V give the same up within 2 mV).
+
+Crossings
+---------
+
+The crossings were read from a scratch copy of the glitch deck at typical with 0.2 ns steps, saving the currents of the on and off cascodes of segments xs1 (g0) and xs8 (g3). A crossing is the moment a pair carries half its current on each side, timed from the pin edge.
+
+=================================  ==============  ==============  ==============
+pfet ramp capacitors               12 um square    9 um square     10.5 um square
+=================================  ==============  ==============  ==============
+nfet turn-on crossings (ns)        49.3 to 51.2    48.6 to 49.4    49.2 to 50.0
+nfet turn-off crossings (ns)       45.9 to 46.5    45.0 to 46.2    45.8 to 46.1
+pfet less nfet crossing (ns)       3.7 to 11.9     -10.8 to -4.2   -3.1 to 1.7
+glitch cm_mv, typical              448             390             310
+=================================  ==============  ==============  ==============
+
+The pfet cascode gates carry about 0.3 pF of gate against about 50 fF on the nfet gates, and that capacitance changes as the pfet turns on or off. A smaller ramp capacitor on the pfet side equalises the average load, but the skew still depends on the direction of the step, so no single capacitor brings it within 0.3 ns. Turn-off leads turn-on by 3.1 ns to 3.5 ns, so the driver breaks before it makes, but not within the 1 ns wanted. The other corners were not run for crossings.
+
+Not fixed
+---------
+
+The 10.5 um capacitors are kept. Matching the gate loads of the two copies (a dummy pfet gate on the nfet side, or smaller pfet cascodes now that up sits mid-window) is the next step.
