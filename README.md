@@ -2,7 +2,7 @@
 
 Thovra is a low-noise segmented variable-gain amplifier for the SKY130 receive path of an optical link. It sits between the transimpedance stage and the limiting amplifier. Fifteen identical transconductor segments work in parallel, and four static pins set how many of them are on. Each segment keeps its own tail current, so the input pairs that are on add their transconductance in amplitude and their channel noise in power. The input-referred noise therefore falls as the gain rises. The input pairs' own noise falls 3 dB for each doubling of the segment count, and the total falls faster, because the stages after the pairs are referred back through the gain (doc/model.rst).
 
-An off segment steers its tail current to vdd through a second pair of cascodes, so the input pairs always conduct and the input capacitance and tail bias do not move with the gain code. A driver in each segment moves the two cascode gates as complementary ramps near vcas, so a code step commutates the current over about 40 ns. The bias block senses the input common mode and builds vcas on a replica of the input device, so the input pairs keep the same drain-source voltage over the input common-mode range. Every block is hand-written SPICE on the sky130A kit, sized from gm/ID and fT tables that `make tables` builds from ngspice sweeps. The core (transconductor and load) is drawn by a gdstk script, and every row is judged on its extracted netlist.
+An off segment steers its tail current to vdd through a second pair of cascodes, so the input pairs always conduct and the input capacitance and tail bias do not move with the gain code. Each segment also carries its own pair of degenerated pfet_01v8 load units, which pfet_01v8_lvt cascodes steer into xp and xn when the segment is on and to ground when it is off, so the load current follows the code and the common-mode loop only trims the spread between units and tails. A driver in each segment moves the nfet cascode gates as complementary ramps near vcas and the pfet cascode gates as an equal pair of ramps near vcr, so a code step commutates both currents together over about 40 ns. The core common mode sits at 8/15 of vdd, which leaves the pfet stack its headroom at slow_hot. The bias block senses the input common mode and builds vcas on a replica of the input device, so the input pairs keep the same drain-source voltage over the input common-mode range. Every block is hand-written SPICE on the sky130A kit, sized from gm/ID and fT tables that `make tables` builds from ngspice sweeps. The core (transconductor and load) is drawn by a gdstk script, and every row is judged on its extracted netlist.
 
 ## Block diagram
 
@@ -12,7 +12,7 @@ An off segment steers its tail current to vdd through a second pair of cascodes,
  inp --+--> [ transconductor: 15 segments, gate drivers, keepers ] --+-- xp --> [ output ] --> outp
  inn --+                                                             +-- xn --> [ stage  ] --> outn
    |                                                                 |
-   |                 [ load: two 158 ohm halves, centre tap, degenerated pfet sources, Cc ]
+   |                 [ load: two 158 ohm halves, centre tap, trim sources, Cc, tap capacitor ]
    |                       | tap                ^ vgp
    |                       v                    |
    |                 [ CMFB amplifier ] --------+
@@ -23,14 +23,14 @@ An off segment steers its tail current to vdd through a second pair of cascodes,
 
 | block | file | content |
 |---|---|---|
-| segment | ip/segment.spice | input pair, tail, on and off cascode pairs, gate driver |
-| steer_driver | ip/steer_driver.spice | current-ramped complementary cascode-gate driver with off-level clamps |
-| transconductor | ip/transconductor.spice | fifteen segments and the two 150 uA keepers |
-| load | ip/load.spice | res_high_po halves with centre tap, degenerated pfet_01v8 sources, Miller capacitors |
+| segment | ip/segment.spice | input pair, tail, nfet on and off cascode pairs, two degenerated pfet_01v8 load units, pfet_01v8_lvt on and off cascode pairs, gate driver |
+| steer_driver | ip/steer_driver.spice | two equal current-ramped complementary gate drivers with off-level clamps, one on vcas for the nfet cascodes and one on vcr for the pfet cascodes |
+| transconductor | ip/transconductor.spice | fifteen segments and the two 25 uA keepers |
+| load | ip/load.spice | res_high_po halves with centre tap, pfet_01v8 trim sources, Miller capacitors, centre-tap capacitor |
 | core | ip/core.spice | transconductor and load, the drawn block |
 | cmfb | ip/cmfb.spice | single-pair CMFB amplifier with pfet_01v8_lvt mirror loads |
 | output_stage | ip/output_stage.spice | nfet_01v8_lvt pair with res_high_po loads |
-| bias | ip/bias.spice | input common-mode sense, references with held drains, cascoded pfet mirror, vcas loop with 11.6 pF, vcmref at 3/5 of vdd |
+| bias | ip/bias.spice | input common-mode sense, references with held drains, cascoded pfet mirror, vcas loop with 11.6 pF, vcmref at 8/15 of vdd, vcr diode, load-unit gate line vgl on a half-unit replica |
 | thovra | ip/thovra.spice | top level |
 | layout | layout/core.py | gdstk script that draws the core from the kit's device cells |
 
