@@ -136,6 +136,9 @@ xm38 p38 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=5 ad=10.44 as=10.44 p
 xm39 nu vbc p38 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74
 xm40 nu nu vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xm35 vgl nu vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xc13 vgl vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* The units' drains swing as their cascodes commutate and pull on vgl through the units'
+* gate-drain capacitance, so the line carries about 10 pF beside 11 pF of unit gates.
+xc13 vgl vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc14 vgl vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 .ends bias

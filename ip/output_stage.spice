@@ -2,9 +2,10 @@
 .subckt output_stage xp xn outp outn vbo vdd vss
 
 * INPUT PAIR
-* xp drives outp, so outp rises with inp; 0.5 mA a side at gm/ID near 10 for a gain of 2
-xm1 outp xp src vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.3 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xm2 outn xn src vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.3 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* xp drives outp, so outp rises with inp; 0.5 mA a side at gm/ID near 11. W 48 lowers VGS by
+* 50 mV, which the tail needs once xp sits at 8/15 of vdd.
+xm1 outp xp src vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xm2 outn xn src vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * TAIL
 * 1 mA, twenty times the vbo diode; wide for a VDSAT near 0.1 V at slow_cold

@@ -67,6 +67,17 @@ def test_power_of_known_load():
     assert values["full_mw"] == pytest.approx(1.8 * (1.0 + 0.05), rel=0.005)
 
 
+def test_power_at_every_code_takes_the_largest_in_either_order():
+    rising, log = figures("power", "rising_load")
+    assert "Error" not in log
+    assert rising["full_mw"] == pytest.approx(1.8 * (1.0 + 1.5 + 0.05), rel=0.005)
+    assert rising["max_mw"] == pytest.approx(rising["full_mw"], rel=0.005)
+    falling, log = figures("power", "falling_load")
+    assert "Error" not in log
+    assert falling["full_mw"] == pytest.approx(1.8 * (1.0 + 0.05), rel=0.005)
+    assert falling["max_mw"] == pytest.approx(1.8 * (1.0 + 1.5 + 0.05), rel=0.005)
+
+
 def test_power_deck_with_wrong_ports_prints_nothing():
     values, log = figures("power", "wrong_ports")
     assert 'Too many parameters for subcircuit type "thovra"' in log
