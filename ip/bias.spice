@@ -123,17 +123,18 @@ xc12 vcr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * LOAD-UNIT GATE LINE
 * Half a load unit with half its degeneration, under a clamp replica that gives the pfet
-* cascode gates' on level (vcp), carries 62.5 uA, so the units carry half a tail each.
-* The current comes from the distribution mirror, whose diode branch holds its tail slice
-* at the tail node, because vgl sits too low for a held slice of its own. The nfet mirror
-* is long, so its output at vgl tracks its diode within 2 %.
+* cascode gates' on level (vcp), carries 60 uA. Each unit then carries 3 % less than half
+* a tail, so the trim sources conduct at every corner. The current comes from the
+* distribution mirror, whose diode branch holds its tail slice at the tail node, because
+* vgl sits too low for a held slice of its own. The nfet mirror is long, so its output at
+* vgl tracks its diode within 2 %.
 xm31 vcr vcr vcp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm32 vcp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xr16 vdd su vss sky130_fd_pr__res_high_po w=0.69 l=2
 xm33 ur vgl su vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xm34 vgl vcp ur vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xm38 p38 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74
-xm39 nu vbc p38 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74
+xm38 p38 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58 l=0.5 nf=5 ad=10.092 as=10.092 pd=72.34 ps=72.34
+xm39 nu vbc p38 vdd sky130_fd_pr__pfet_01v8 w=58 l=0.5 nf=5 ad=10.092 as=10.092 pd=72.34 ps=72.34
 xm40 nu nu vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xm35 vgl nu vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * The units' drains swing as their cascodes commutate and pull on vgl through the units'
