@@ -91,21 +91,21 @@ xc4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * COMMON-MODE REFERENCE
 * fifteen equal units, eight of them below the tap: vcmref is 8/15 of vdd, 0.96 V at 1.8 V
-xr30 vdd c1 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
-xr31 c1 c2 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
-xr32 c2 c3 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
-xr33 c3 c4 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
-xr34 c4 c5 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
-xr35 c5 c6 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
-xr36 c6 vcmref vss sky130_fd_pr__res_high_po w=0.35 l=11.3
-xr37 vcmref c8 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
-xr38 c8 c9 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
-xr39 c9 c10 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
-xr40 c10 c11 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
-xr41 c11 c12 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
-xr42 c12 c13 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
-xr43 c13 c14 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
-xr44 c14 vss vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+xr71 vdd c1 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+xr72 c1 c2 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+xr73 c2 c3 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+xr74 c3 c4 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+xr75 c4 c5 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+xr76 c5 c6 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+xr77 c6 vcmref vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+xr78 vcmref c8 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+xr79 c8 c9 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+xr80 c9 c10 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+xr81 c10 c11 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+xr82 c11 c12 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+xr83 c12 c13 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+xr84 c13 c14 vss sky130_fd_pr__res_high_po w=0.35 l=11.3
+xr85 c14 vss vss sky130_fd_pr__res_high_po w=0.35 l=11.3
 xc10 vcmref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * WIRE ESTIMATES
@@ -116,10 +116,10 @@ cw1 vbn vss 50f
 * vcr stands one nfet_01v8_lvt drop under vdd. The segments' pfet-gate ramps hang from it
 * as the nfet-gate ramps hang from vcas, and their clamps draw a steady 17.5 uA whatever the
 * code, so a diode with a 21 uA bleed holds it.
-xm36 vcr vcr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xm37 vcr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xc11 vcr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc12 vcr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xm66 vcr vcr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xm67 vcr vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xc61 vcr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc62 vcr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * LOAD-UNIT GATE LINE
 * Half a load unit with half its degeneration, under a clamp replica that gives the pfet
@@ -128,18 +128,18 @@ xc12 vcr vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * distribution mirror, whose diode branch holds its tail slice at the tail node, because
 * vgl sits too low for a held slice of its own. The nfet mirror is long, so its output at
 * vgl tracks its diode within 2 %.
-xm31 vcr vcr vcp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm32 vcp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xr16 vdd su vss sky130_fd_pr__res_high_po w=0.69 l=2
-xm33 ur vgl su vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xm34 vgl vcp ur vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xm38 p38 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58 l=0.5 nf=5 ad=10.092 as=10.092 pd=72.34 ps=72.34
-xm39 nu vbc p38 vdd sky130_fd_pr__pfet_01v8 w=58 l=0.5 nf=5 ad=10.092 as=10.092 pd=72.34 ps=72.34
-xm40 nu nu vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xm35 vgl nu vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xm61 vcr vcr vcp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm62 vcp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xr61 vdd su vss sky130_fd_pr__res_high_po w=0.69 l=2
+xm63 ur vgl su vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xm64 vgl vcp ur vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm68 p68 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=58 l=0.5 nf=5 ad=10.092 as=10.092 pd=72.34 ps=72.34
+xm69 nu vbc p68 vdd sky130_fd_pr__pfet_01v8 w=58 l=0.5 nf=5 ad=10.092 as=10.092 pd=72.34 ps=72.34
+xm70 nu nu vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xm65 vgl nu vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * The units' drains swing as their cascodes commutate and pull on vgl through the units'
 * gate-drain capacitance, so the line carries about 10 pF beside 11 pF of unit gates.
-xc13 vgl vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xc14 vgl vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc63 vgl vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xc64 vgl vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 .ends bias
