@@ -34,7 +34,7 @@ vg3 g3 0 dc 0
 * wired as in the top level, with vgc the CMFB output
 xbias iref inp inn vbn vbk vbo vcas vcmref vcr vgl vdd 0 bias
 xcore inp inn xp xn tap vgp g0 g1 g2 g3 vbn vbk vcas vcr vgl vdd 0 core
-xcmfb tap vcmref vgc vbk vdd 0 cmfb
+xcmfb tap vcmref vgc vbk vgl vdd 0 cmfb
 xout xp xn outp outn vbo vdd 0 output_stage
 
 * LOOP PROBE

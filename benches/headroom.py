@@ -35,6 +35,7 @@ ROLE_COUNTS = {"tail": 17, "on": 60, "off": 60, "keeper": 2, "cmfb": 1, "unit": 
 # DEVICES THAT NEED NOT BE SATURATED
 # Every other transistor counts in the signal-path figure.
 EXEMPT = {("bias", "xm11"): "start-up clamp, off in operation",
+          ("cmfb", "xm10"): "vgp start-up path, off in operation",
           ("steer_driver", "xm1"): "pin inverter, a switch",
           ("steer_driver", "xm2"): "pin inverter, a switch",
           ("steer_driver", "xm3"): "pull-down pair, a switch",

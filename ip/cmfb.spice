@@ -1,5 +1,5 @@
 * Thovra common-mode feedback amplifier
-.subckt cmfb tap vcmref vgp vbk vdd vss
+.subckt cmfb tap vcmref vgp vbk vgl vdd vss
 
 * INPUT PAIR
 * The tap drives the side whose current reaches vgp through one mirror, so a rising
@@ -25,6 +25,12 @@ xm7 c b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.
 * its VDSAT near 0.1 V lets vgp reach 0.3 V at slow_cold
 xm8 c c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm9 vgp c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* START-UP PATH
+* While the supply rises, vgl follows vdd on its decoupling, so xm10 holds vgp a threshold
+* under vdd and the trim sources off until the bias is up. In operation vgl sits 0.07 V to
+* 0.36 V below vgp and xm10 is off.
+xm10 vdd vgl vgp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE ESTIMATES
 cw1 tap vss 10f

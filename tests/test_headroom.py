@@ -60,6 +60,12 @@ def test_device_set_from_schematic():
     assert by_path["xdut.xcore.xgm.xs9.xm6"].enable == "g3"
     assert by_path["xdut.xcore.xgm.xm2"].terminals["d"] == "xdut.xcore.xgm.kp"
     assert by_path["xdut.xcmfb.xm9"].terminals == {"d": "xdut.vgp", "g": "xdut.xcmfb.c", "s": "0", "b": "0"}
+    unit = by_path["xdut.xcore.xgm.xs4.xm8"]
+    assert unit.role == "unit" and unit.terminals == {"d": "xdut.xcore.xgm.xs4.up", "g": "xdut.vgl",
+                                                      "s": "xdut.xcore.xgm.xs4.sp", "b": "vdd"}
+    assert by_path["xdut.xcore.xgm.xs4.xm10"].role == "on"
+    assert by_path["xdut.xcore.xgm.xs4.xm13"].terminals["d"] == "0"
+    assert by_path["xdut.xcore.xload.xm2"].role == "trim"
 
 
 def test_steering_follows_enable_pin():
@@ -69,8 +75,10 @@ def test_steering_follows_enable_pin():
     chosen = {p.device.path for p in points}
     assert "xdut.xcore.xgm.xs1.xm4" in chosen and "xdut.xcore.xgm.xs1.xm6" not in chosen
     assert "xdut.xcore.xgm.xs2.xm6" in chosen and "xdut.xcore.xgm.xs2.xm4" not in chosen
+    assert "xdut.xcore.xgm.xs1.xm10" in chosen and "xdut.xcore.xgm.xs1.xm12" not in chosen
+    assert "xdut.xcore.xgm.xs2.xm12" in chosen and "xdut.xcore.xgm.xs2.xm10" not in chosen
     locked = [p for p in points if p.device.role in headroom.LOCKED_ROLES + ("cmfb",)]
-    assert len(locked) == 17 + 2 + 30 + 1
+    assert len(locked) == 17 + 2 + 60 + 1
 
 
 def test_every_transistor_but_the_exempt_is_judged():
@@ -97,7 +105,7 @@ def test_tail_targets_are_attached():
     targets = {device.path: device.target for device in devices if device.target}
     assert targets["xdut.xcore.xgm.xs7.xm3"] == pytest.approx(250e-6)
     assert targets["xdut.xout.xm3"] == pytest.approx(1e-3)
-    assert targets["xdut.xcore.xgm.xm4"] == pytest.approx(150e-6)
+    assert targets["xdut.xcore.xgm.xm4"] == pytest.approx(25e-6)
     assert len(targets) == 15 + 1 + 1 + 2
 
 
@@ -300,7 +308,8 @@ def test_blocks_as_drawn_have_margin(spice, tmp_path):
     netlist = ROOT / "ip" / "segment.spice"
     points = headroom.measure(spice, netlist, tmp_path, codes=(15,))
     low = headroom.worst([p for p in points if p.device.role in headroom.LOCKED_ROLES])
-    assert 0.1 < low.margin < 0.4
+    # the CMFB tail, about 90 mV at typical once the core common mode sits at 8/15 of vdd
+    assert 0.06 < low.margin < 0.4
 
 
 def test_tail_in_triode_gives_negative_margin(spice, tmp_path):
