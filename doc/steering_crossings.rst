@@ -28,23 +28,30 @@ operating point           1.28       1.14       1.21      1.44
 
 The window is xp plus the cascode's VDSAT plus 50 mV, up to vdd less the degeneration, the unit's VDSAT and 50 mV (scratch operating points, schematic, input common mode 0.8 V and 1.0 V give the same up within 2 mV).
 
+Ramp timing of the pfet copy
+----------------------------
+
+An exact copy lets the rising gate lead, which suits the nfet pair but leaves both pfet cascodes nearly off at their crossing, so the unit enters triode (doc/failure_unit_triode_at_crossing.rst). In the pfet copy the sink therefore carries twice the nfet sink's current and the limiters a third of theirs, so the falling pfet gate leads. The ramp capacitors of the copy are 10.5 um square against 12 um on the nfet side, because the pfet cascode gates add about 0.3 pF to each pfet gate line.
+
 Crossings
 ---------
 
-The crossings were read from a scratch copy of the glitch deck at typical with 0.2 ns steps, saving the currents of the on and off cascodes of segments xs1 (g0) and xs8 (g3). A crossing is the moment a pair carries half its current on each side, timed from the pin edge.
+The crossings were read from scratch copies of the glitch deck at typical with 0.2 ns steps, saving the currents of the on and off cascodes of segments xs1 (g0) and xs8 (g3) (scratch scripts, not part of the project). A crossing is the moment a pair carries half its current on each side, timed from the pin edge. The charge is the largest running integral of the pfet current into xp less the nfet current out of it, over one segment's turn-off.
 
-=================================  ==============  ==============  ==============
-pfet ramp capacitors               12 um square    9 um square     10.5 um square
-=================================  ==============  ==============  ==============
-nfet turn-on crossings (ns)        49.3 to 51.2    48.6 to 49.4    49.2 to 50.0
-nfet turn-off crossings (ns)       45.9 to 46.5    45.0 to 46.2    45.8 to 46.1
-pfet less nfet crossing (ns)       3.7 to 11.9     -10.8 to -4.2   -3.1 to 1.7
-glitch cm_mv, typical              448             390             310
-=================================  ==============  ==============  ==============
+=================================  ==============  ==============  ==============  ==============
+pfet ramp                          exact copy,     exact copy,     exact copy,     falling gate
+                                   12 um caps      9 um caps       10.5 um caps    leads, 10.5 um
+=================================  ==============  ==============  ==============  ==============
+nfet turn-on crossings (ns)        49.3 to 51.2    48.6 to 49.4    49.2 to 50.0    49.2 to 49.5
+nfet turn-off crossings (ns)       45.9 to 46.5    45.0 to 46.2    45.8 to 46.1    45.9 to 46.2
+pfet less nfet crossing (ns)       3.7 to 11.9     -10.8 to -4.2   -3.1 to 1.7     -3.6 to 2.5
+charge at turn-off, one side (pC)                                  0.75            0.43
+glitch cm_mv, typical              448             390             310             158
+=================================  ==============  ==============  ==============  ==============
 
-The pfet cascode gates carry about 0.3 pF of gate against about 50 fF on the nfet gates, and that capacitance changes as the pfet turns on or off. A smaller ramp capacitor on the pfet side equalises the average load, but the skew still depends on the direction of the step, so no single capacitor brings it within 0.3 ns. Turn-off leads turn-on by 3.1 ns to 3.5 ns, so the driver breaks before it makes, but not within the 1 ns wanted. The other corners were not run for crossings.
+Neither row meets its aim. Turn-off leads turn-on by 3.2 ns at typical, so the driver breaks before it makes, but not within the 1 ns wanted, and a segment's pfet and nfet crossings differ by up to 3.6 ns against 0.3 ns. The charge that a turn-off leaves is what the glitch bench sees. The other corners were not run for crossings.
 
 Not fixed
 ---------
 
-The 10.5 um capacitors are kept. Matching the gate loads of the two copies (a dummy pfet gate on the nfet side, or smaller pfet cascodes now that up sits mid-window) is the next step.
+The last column is the design as committed. The turn-on and turn-off crossings differ in the same direction for both pairs. A likely cause is that each off cascode works into a far larger drain voltage than its on partner (vdd or ground against xp), which shifts the current crossing away from the gate crossing, but this was not run.
