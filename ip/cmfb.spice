@@ -4,11 +4,13 @@
 * INPUT PAIR
 * The tap drives the side whose current reaches vgp through one mirror, so a rising
 * common mode raises vgp and turns the pfet sources down.
-xm1 a tap tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 b vcmref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 16/0.5 near weak inversion keeps the tail's drain 0.1 V clear of its VDSAT at slow_hot
+* now that the tap sits at 8/15 of vdd
+xm1 a tap tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm2 b vcmref tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * TAIL
-* 12.5 uA for gm near 0.12 mS, one 2 um finger of the keepers' 2 um line. It takes vbk
+* 12.5 uA, one 2 um finger of the keepers' 2 um line. It takes vbk
 * rather than vbn, because its drain sits up to 0.4 V above the segment tails' node and a
 * 0.5 um device would run 10 % high there.
 xm3 tail vbk vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
