@@ -49,6 +49,8 @@ The amplifier is non-inverting. A rising inp lowers xp and raises outp, so outp 
 
 ## Results
 
+The table below is that of the first drawn core, with one pair of load sources. The tracking load of the second revision has so far been run on its schematic only, bench by bench, and its figures and open rows are in signoff/pending and in the design notes on steering crossings and on the code-step glitch.
+
 Every figure below comes from `signoff run signoff/thovra.toml` (the sign-off of `make check`) in `.ci/run` on a clean clone of commit f591ca1, on the present netlists, and a second `.ci/run` on commit e717920 gave the same figures. The run before it, without the model, gave the same figures for every other row. The core (transconductor and load) is simulated from its extracted layout, capacitance only, and the bias, CMFB amplifier and output stage from their schematics, which carry junction areas and an estimate of the vbn wire. The core-alone noise row comes from `signoff run signoff/core.toml` on the same layout. The two model rows come from the model bench in the same run: model_agreement compares the model, fitted to block simulations of the schematics, with the whole circuit on the extracted core, and the gate-resistance row is the model's alone, because the kit's transistor models carry no gate resistance.
 
 The transient benches (function, power, startup, glitch) drive the inputs with 1 ns edges through 50 ohm per side. The small-signal benches (noise, gain, steps, cmloop) use an AC source through the same 50 ohm, where edges do not apply. Rows with an input common-mode range give the worse of 0.8 V and 1.0 V (and 0.9 V where marked).
