@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup tables device-noise layout plots-layout sim sim-all crossings test check
+.PHONY: setup tables device-noise layout netlist plots-layout sim sim-all crossings test check
 
 # SETUP
 setup: build/setup.done
@@ -26,12 +26,19 @@ layout: setup
 plots-layout: layout
 	$(PYTHON) layout/plot.py
 
+# MERGED NETLIST
+# signoff/thovra.toml simulates the core from this copy of Magic's netlist, whose fingers are
+# merged into one instance a device.
+netlist: layout
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) tools/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+
 # MAIN JOB
-# Every bench simulates the extracted core, so the layout comes first.
-sim: layout
+# Every bench simulates the extracted core, so the layout and its netlist come first.
+sim: netlist
 	$(SIGNOFF) sim signoff/thovra.toml function --corner typical
 
-sim-all: layout
+sim-all: netlist
 	for bench in noise gain steps cmloop headroom power startup glitch function; do \
 		$(SIGNOFF) sim signoff/thovra.toml $$bench --corner typical || exit 1; \
 	done
@@ -40,7 +47,7 @@ sim-all: layout
 # Run by hand on the schematic and recorded in doc/crossings.rst; not part of the sign-off.
 CROSSINGS := slow_cold_high,fast_hot_low,fast_cold,slow_hot_passives_low,slow_cold_passives_low,fast_hot_passives_high
 
-crossings: layout
+crossings: netlist
 	for bench in gain noise steps cmloop headroom startup function; do \
 		$(SIGNOFF) sim signoff/crossings/thovra.toml $$bench --corner $(CROSSINGS) --schematic --samples 0 -j $(JOBS) \
 			--out build/crossings/$$bench > build/crossings.$$bench.log || exit 1; \
@@ -51,7 +58,7 @@ crossings: layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test netlist
 	for config in $(CONFIGS); do $(SIGNOFF) run -v $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
@@ -63,7 +70,7 @@ check: test layout
 
 PLOT_SAMPLES := 30
 
-plots: setup plots-layout
+plots: setup netlist plots-layout
 	$(SIGNOFF) sim signoff/thovra.toml gain --corner typical -j $(JOBS) --out build/plots/gain
 	$(SIGNOFF) sim signoff/thovra.toml steps --corner typical --samples $(PLOT_SAMPLES) -j $(JOBS) --out build/plots/steps
 	$(SIGNOFF) sim signoff/thovra.toml cmloop --corner typical,slow_cold,slow_hot,fast_hot -j $(JOBS) --out build/plots/cmloop
@@ -79,7 +86,7 @@ RECORDS_CORNERS := typical,slow_cold,slow_hot,fast_hot
 RECORDS_SAMPLES := 30
 
 records: setup
-	@test -f build/gds/core.gds || { echo "records: build/gds/core.gds is missing, so run make layout first" >&2; exit 1; }
+	@test -f build/extracted/core_merged.spice || { echo "records: build/extracted/core_merged.spice is missing, so run make netlist first" >&2; exit 1; }
 	mkdir -p build/records
 	for bench in compression supply cmrange; do \
 		$(SIGNOFF) sim $(RECORDS_CONFIG) $$bench --corner $(RECORDS_CORNERS) -j $(JOBS) \
@@ -100,11 +107,11 @@ records: setup
 
 MODEL_DRAWS := 1000
 
-model-sweep: layout
+model-sweep: netlist
 	$(SIGNOFF) sim signoff/records/thovra.toml model_sweep --corner typical --out build/records/model_sweep
 	cp build/records/model_sweep/spec/model_sweep/typical/sweep.csv build/records/model_sweep/sweep.csv
 
-model-steps: layout
+model-steps: netlist
 	$(SIGNOFF) sim signoff/thovra.toml model --corner typical --out build/records/model
 	$(PYTHON) model/mismatch.py --measure 30 --out build/records/segment_spread --jobs $(JOBS)
 	$(PYTHON) model/mismatch.py --model build/records/model/spec/model/typical/model.json \
