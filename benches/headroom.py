@@ -17,6 +17,7 @@ DUT = "xdut"
 PINS = ("g0", "g1", "g2", "g3")
 CODES = tuple(range(16))
 INPUT_CM = 0.9
+IREF = 50e-6
 GROUND = "0"
 
 # LOCKED FIGURE: TAILS AND STEERING DEVICES
@@ -42,7 +43,7 @@ EXEMPT = {("bias", "xm11"): "start-up clamp, off in operation",
           ("steer_driver", "xm12"): "off-level clamp, at zero volts on the on side",
           ("steer_driver", "xm13"): "off-level clamp, at zero volts on the on side"}
 
-# TAIL CURRENT TARGETS, AMPERES
+# TAIL CURRENT TARGETS AT THE NOMINAL IREF, AMPERES
 TARGETS = {("segment", "xm3"): 250e-6, ("cmfb", "xm3"): 12.5e-6, ("output_stage", "xm3"): 1e-3,
            ("transconductor", "xm2"): 150e-6, ("transconductor", "xm4"): 150e-6}
 
@@ -313,7 +314,7 @@ def circuit_text(blocks, netlist):
     return "\n".join(out) + f"\n.include {Path(netlist).resolve()}\n"
 
 
-def circuit_deck(header, netlist, blocks, codes, vdd, probes=(), input_cm=INPUT_CM):
+def circuit_deck(header, netlist, blocks, codes, vdd, probes=(), input_cm=INPUT_CM, iref=IREF):
     lines = [
         "* headroom: whole circuit at each pin code",
         f".include {Path(header).resolve()}",
@@ -321,7 +322,7 @@ def circuit_deck(header, netlist, blocks, codes, vdd, probes=(), input_cm=INPUT_
         f".include {STAND_IN}",
         ".options klu",
         "vdd vdd 0 {vdd}",
-        "iref vdd iref 50u",
+        f"iref vdd iref {iref:.6e}",
         f"vinp sinp 0 dc {input_cm}",
         f"vinn sinn 0 dc {input_cm}",
         "rinp sinp inp 50",
@@ -344,10 +345,10 @@ def circuit_deck(header, netlist, blocks, codes, vdd, probes=(), input_cm=INPUT_
     return "\n".join(lines) + "\n"
 
 
-def operating_points(header, netlist, blocks, codes, workdir, probes=(), input_cm=INPUT_CM):
+def operating_points(header, netlist, blocks, codes, workdir, probes=(), input_cm=INPUT_CM, iref=IREF):
     vdd = header_vdd(header)
     deck = workdir / "circuit.sp"
-    deck.write_text(circuit_deck(header, netlist, blocks, codes, vdd, probes, input_cm))
+    deck.write_text(circuit_deck(header, netlist, blocks, codes, vdd, probes, input_cm, iref))
     for code in codes:
         (workdir / f"code{code:02d}.raw").unlink(missing_ok=True)
     run_ngspice(deck, workdir / "circuit.log")
@@ -418,15 +419,19 @@ def describe(point):
             f"vdsat {abs(point.vdsat) * 1e3:.1f} mV, vgs {point.vgs * 1e3:.1f} mV")
 
 
-def measure(header, netlist, workdir, blocks=BLOCKS, schematic=(), codes=CODES, probe=False, input_cm=INPUT_CM):
+def measure(header, netlist, workdir, blocks=BLOCKS, schematic=(), codes=CODES, probe=False, input_cm=INPUT_CM,
+            iref=IREF):
     for path in (header, netlist):
         if not Path(path).is_file():
             raise HeadroomError(f"{path}: file not found")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     devices = select_devices(load_schematic(blocks, schematic))
+    # Every tail is a mirror of iref, so its target follows the reference.
+    for device in devices:
+        device.target *= iref / IREF
     probes = [probe_name(d.path, d.model) for d in devices] if probe else ()
-    vdd, volts = operating_points(header, netlist, blocks, codes, workdir, probes, input_cm)
+    vdd, volts = operating_points(header, netlist, blocks, codes, workdir, probes, input_cm, iref)
     points = evaluate_vdsat(header, bias_points(devices, volts, vdd), workdir)
     if probe:
         for point in points:
@@ -473,6 +478,16 @@ def report(points, probe=False):
     return "\n".join(lines)
 
 
+def parameter(name, default):
+    text = os.environ.get(name)
+    if text is None:
+        return default
+    try:
+        return float(text)
+    except ValueError:
+        raise HeadroomError(f"{name} is not a number: {text}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="saturation margins and tail currents at every pin code")
     parser.add_argument("--blocks", default=str(BLOCKS), help="folder of the block schematics")
@@ -483,12 +498,13 @@ def main(argv=None):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
         if missing:
             raise HeadroomError("not set: " + " ".join(missing))
-        try:
-            input_cm = float(os.environ.get("SIGNOFF_VCM", INPUT_CM))
-        except ValueError:
-            raise HeadroomError(f"SIGNOFF_VCM is not a number: {os.environ['SIGNOFF_VCM']}") from None
+        input_cm = parameter("SIGNOFF_VCM", INPUT_CM)
+        iref = parameter("SIGNOFF_IREF", IREF)
+        if not 0 < iref < 1e-3:
+            raise HeadroomError(f"SIGNOFF_IREF of {iref} A is outside the pin's range")
         points = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                         os.environ["SIGNOFF_DIR"], blocks=args.blocks, probe=args.probe, input_cm=input_cm)
+                         os.environ["SIGNOFF_DIR"], blocks=args.blocks, probe=args.probe, input_cm=input_cm,
+                         iref=iref)
         print(report(points, args.probe))
     except HeadroomError as failure:
         print(f"headroom: {failure}", file=sys.stderr)

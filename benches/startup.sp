@@ -1,4 +1,4 @@
-Thovra bias start-up from supply ramps and from a forced zero-current state
+Thovra bias start-up from supply ramps, a forced zero-current state and a late input common mode
 .include ../ip/thovra.spice
 .include limiting_amp.spice
 
@@ -10,10 +10,14 @@ Thovra bias start-up from supply ramps and from a forced zero-current state
 * CASES
 * Each case writes its own file. The ramp cases start from zero with every source
 * ramped together. The forced case brings the supply up first, holds the bias at zero
-* current until the release, and then lets go.
+* current until the release, and then lets go. The late case holds both inputs at 0 V
+* behind their 50 ohm sources until 1 us after the supply ramp, then brings the common
+* mode in with a 1 ns edge.
 .param ramp=10n
 .param forced=0
 .param release=1u
+.param late=0
+.param arrival=1u
 .param vcm=0.9
 
 * SUPPLIES, REFERENCE AND INPUT
@@ -21,7 +25,7 @@ Thovra bias start-up from supply ramps and from a forced zero-current state
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vla vla 0 pwl(0 0 {ramp} {vdd})
 iref vdd iref pwl(0 0 {ramp} 50u)
-vcm cm 0 pwl(0 0 {ramp} {vcm})
+vcm cm 0 pwl(0 0 {ramp} {vcm*(1-late)} {ramp+arrival} {vcm*(1-late)} {ramp+arrival+1n} {vcm})
 rsp cm inp 50
 rsn cm inn 50
 
@@ -51,7 +55,7 @@ shz xdut.xbias.z vdd hold 0 clamp
 * Steps of at most 10 ns resolve the 1 % crossings to a hundredth of the 1 us limit. The
 * 100 us ramp takes 50 ns steps, a twentieth of the limit, because its bias settles during
 * the ramp and 10 ns steps would cost ten minutes a corner on the extracted core.
-.save v(vdd) v(hold) v(xdut.vbn) v(xdut.vbk) v(xdut.vbo) v(xdut.vcas) v(xdut.vcmref)
+.save v(vdd) v(hold) v(cm) i(vdd) v(xdut.vbn) v(xdut.vbk) v(xdut.vbo) v(xdut.vcas) v(xdut.vcmref)
 
 .control
 set num_threads=1
@@ -59,23 +63,29 @@ set wr_singlescale
 set wr_vecnames
 
 tran 2n 3.01u 0 10n
-wrdata startup_ramp_10n.dat v(vdd) v(hold) v(xdut.vbn) v(xdut.vbk) v(xdut.vbo) v(xdut.vcas) v(xdut.vcmref)
+wrdata startup_ramp_10n.dat v(vdd) v(hold) v(cm) i(vdd) v(xdut.vbn) v(xdut.vbk) v(xdut.vbo) v(xdut.vcas) v(xdut.vcmref)
 
 alterparam ramp=1u
 reset
 tran 2n 4u 0 10n
-wrdata startup_ramp_1u.dat v(vdd) v(hold) v(xdut.vbn) v(xdut.vbk) v(xdut.vbo) v(xdut.vcas) v(xdut.vcmref)
+wrdata startup_ramp_1u.dat v(vdd) v(hold) v(cm) i(vdd) v(xdut.vbn) v(xdut.vbk) v(xdut.vbo) v(xdut.vcas) v(xdut.vcmref)
 
 alterparam ramp=100u
 reset
 tran 10n 103u 0 50n
-wrdata startup_ramp_100u.dat v(vdd) v(hold) v(xdut.vbn) v(xdut.vbk) v(xdut.vbo) v(xdut.vcas) v(xdut.vcmref)
+wrdata startup_ramp_100u.dat v(vdd) v(hold) v(cm) i(vdd) v(xdut.vbn) v(xdut.vbk) v(xdut.vbo) v(xdut.vcas) v(xdut.vcmref)
 
 alterparam ramp=10n
 alterparam forced=1
 reset
 tran 2n 4u 0 10n
-wrdata startup_forced.dat v(vdd) v(hold) v(xdut.vbn) v(xdut.vbk) v(xdut.vbo) v(xdut.vcas) v(xdut.vcmref)
+wrdata startup_forced.dat v(vdd) v(hold) v(cm) i(vdd) v(xdut.vbn) v(xdut.vbk) v(xdut.vbo) v(xdut.vcas) v(xdut.vcmref)
+
+alterparam forced=0
+alterparam late=1
+reset
+tran 2n 4.1u 0 10n
+wrdata startup_late_cm.dat v(vdd) v(hold) v(cm) i(vdd) v(xdut.vbn) v(xdut.vbk) v(xdut.vbo) v(xdut.vcas) v(xdut.vcmref)
 .endc
 
 .end

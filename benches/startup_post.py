@@ -7,9 +7,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 from spice import SpiceError, post, read_columns  # noqa: E402
 
 CASES = {"startup_ramp_10n.dat": "10 ns ramp", "startup_ramp_1u.dat": "1 us ramp",
-         "startup_ramp_100u.dat": "100 us ramp", "startup_forced.dat": "forced zero-current state"}
+         "startup_ramp_100u.dat": "100 us ramp", "startup_forced.dat": "forced zero-current state",
+         "startup_late_cm.dat": "late input common mode"}
+LATE = "startup_late_cm.dat"
 OUTPUTS = ["v(xdut.vbn)", "v(xdut.vbk)", "v(xdut.vbo)", "v(xdut.vcas)", "v(xdut.vcmref)"]
-COLUMNS = ["time", "v(vdd)", "v(hold)"] + OUTPUTS
+COLUMNS = ["time", "v(vdd)", "v(hold)", "v(cm)", "i(vdd)"] + OUTPUTS
 
 BAND = 0.01            # settled within this fraction of the final value
 SUPPLY_BAND = 1e-6     # the ramp ends where vdd first reaches its final value within this fraction
@@ -18,7 +20,7 @@ QUIET = 0.5e-6         # the last stretch of a run, in which every line must hol
 QUIET_BAND = 1e-3      # largest spread of a line over that stretch, as a fraction of its value
 AGREE = 0.01           # every case must end at the same values within this fraction
 DEAD = 0.1             # a line that ends below this many volts did not come up
-HELD = 0.01            # a forced line must sit below this many volts at the release
+HELD = 0.01            # a forced line, or the late case's common mode, must sit below this many volts
 
 
 class Failure(SpiceError):
@@ -29,14 +31,27 @@ def name(column):
     return column[len("v(xdut."):-1]
 
 
+def arrival(time, wave):
+    """First time at which a rising source reaches its final value."""
+    return time[np.flatnonzero(wave >= wave[-1] * (1 - SUPPLY_BAND))[0]]
+
+
 # START OF EACH CASE
-def start_time(data, label):
-    """The end of the supply ramp, or the release of the hold where the run has one."""
-    time, supply, hold = data["time"], data["v(vdd)"], data["v(hold)"]
+def start_time(data, label, late=False):
+    """The end of the supply ramp, the release of the hold or the arrival of the input common
+    mode, whichever comes last."""
+    time, supply, hold, common = data["time"], data["v(vdd)"], data["v(hold)"], data["v(cm)"]
     if supply[-1] <= 0:
         raise Failure(f"{label}: vdd ends at {supply[-1]:.3f} V")
-    reached = np.flatnonzero(supply >= supply[-1] * (1 - SUPPLY_BAND))
-    start = time[reached[0]]
+    if common[-1] <= 0:
+        raise Failure(f"{label}: the input common mode ends at {common[-1]:.3f} V")
+    start = arrival(time, supply)
+    if late:
+        missing = common[np.flatnonzero(time <= start)[-1]]
+        if missing > HELD:
+            raise Failure(f"{label}: the input common mode is at {missing:.3f} V when the supply is up, "
+                          f"so it did not arrive late")
+    start = max(start, arrival(time, common))
     if hold[0] > 0.5:
         released = np.flatnonzero(hold < 0.5)
         if not len(released):
@@ -69,12 +84,24 @@ def settling(time, wave, start):
     return crossing - start
 
 
+# SUPPLY CURRENT
+def peak_current(data, label):
+    """Largest current drawn from vdd, which the source reports as negative."""
+    drawn = -data["i(vdd)"]
+    if drawn[-1] <= 0:
+        raise Failure(f"{label}: the supply current ends at {drawn[-1] * 1e3:.3f} mA drawn, "
+                      f"so the record has the wrong sign or the amplifier is dead")
+    return drawn.max()
+
+
 def measure(folder):
     results = {}
     finals = {}
+    peaks = {}
     for file, label in CASES.items():
         data = read_columns(Path(folder) / file, COLUMNS)
-        start = start_time(data, label)
+        start = start_time(data, label, late=file == LATE)
+        peaks[label] = peak_current(data, label)
         time = data["time"]
         quiet = time >= time[-1] - QUIET
         times = {}
@@ -96,24 +123,28 @@ def measure(folder):
             if abs(values[column] - reference[column]) > AGREE * reference[column]:
                 raise Failure(f"{label}: {name(column)} ends at {values[column]:.4f} V against "
                               f"{reference[column]:.4f} V after the slow ramp, so the bias has a second state")
-    return results
+    return results, peaks
 
 
-def report(results):
+def report(results, peaks):
     lines = []
     worst = (-1.0, "", "")
     for label, times in results.items():
         column = max(times, key=times.get)
-        lines.append(f"{label}: settled {times[column] * 1e6:.3f} us after the start, last {name(column)}")
+        lines.append(f"{label}: settled {times[column] * 1e6:.3f} us after the start, last {name(column)}, "
+                     f"peak supply current {peaks[label] * 1e3:.3f} mA")
         if times[column] > worst[0]:
             worst = (times[column], label, name(column))
+    highest = max(peaks, key=peaks.get)
     lines.append(f"slowest: {worst[1]}, {worst[2]}")
+    lines.append(f"highest current: {highest}")
     lines.append(f"settle_us = {worst[0] * 1e6:.4f}")
+    lines.append(f"peak_ma = {peaks[highest] * 1e3:.4f}")
     return "\n".join(lines)
 
 
 def run(folder):
-    return report(measure(folder))
+    return report(*measure(folder))
 
 
 if __name__ == "__main__":

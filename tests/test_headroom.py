@@ -177,6 +177,26 @@ def test_garbled_input_common_mode_fails(monkeypatch, capsys, tmp_path):
     assert "SIGNOFF_VCM is not a number" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("value, message", [("50uA", "SIGNOFF_IREF is not a number"),
+                                            ("0", "outside the pin's range"), ("5e-3", "outside the pin's range")])
+def test_garbled_reference_current_fails(monkeypatch, capsys, tmp_path, value, message):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_IREF", value)
+    assert headroom.main([]) != 0
+    assert message in capsys.readouterr().err
+
+
+def test_reference_current_reaches_the_deck(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    deck = headroom.circuit_deck(header, ROOT / "ip" / "segment.spice", headroom.BLOCKS, (0,), 1.8, iref=60e-6)
+    assert "iref vdd iref 6.000000e-05" in deck.splitlines()
+    nominal = headroom.circuit_deck(header, ROOT / "ip" / "segment.spice", headroom.BLOCKS, (0,), 1.8)
+    assert "iref vdd iref 5.000000e-05" in nominal.splitlines()
+
+
 def test_no_points_fails():
     with pytest.raises(HeadroomError):
         headroom.worst([])
@@ -335,3 +355,18 @@ def test_failed_op_fails_without_log_check(spice, tmp_path, monkeypatch):
 def test_missing_netlist_fails(spice, tmp_path):
     with pytest.raises(HeadroomError, match="not found"):
         headroom.measure(spice, tmp_path / "cells.spice", tmp_path, codes=(0,))
+
+
+def test_tails_follow_the_reference_current(spice, tmp_path):
+    # 60 uA into iref must give the segment tails 20 % more current, and their target moves with it.
+    tail = "xdut.xcore.xgm.xs1.xm3"
+    currents = {}
+    for iref in (50e-6, 60e-6):
+        points = headroom.measure(spice, ROOT / "ip" / "segment.spice", tmp_path / f"i{iref * 1e6:.0f}",
+                                  codes=(15,), iref=iref)
+        found = [p for p in points if p.device.path == tail]
+        assert len(found) == 1
+        currents[iref] = found[0]
+    assert abs(currents[60e-6].current) / abs(currents[50e-6].current) == pytest.approx(1.2, abs=0.03)
+    assert currents[60e-6].device.target == pytest.approx(300e-6)
+    assert abs(currents[60e-6].error_pct) < 5.0

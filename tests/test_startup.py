@@ -16,6 +16,7 @@ import startup_records as known  # noqa: E402
 FORCED = "startup_forced.dat"
 FAST = "startup_ramp_10n.dat"
 SLOW = "startup_ramp_100u.dat"
+LATE = "startup_late_cm.dat"
 
 
 def run(folder):
@@ -24,14 +25,22 @@ def run(folder):
                           capture_output=True, text=True, timeout=60)
 
 
-def figure(stdout):
+def figures(stdout):
     values = dict(re.findall(r"(?m)^(\w+) = (\S+)$", stdout))
-    assert list(values) == ["settle_us"], stdout
-    return float(values["settle_us"])
+    assert list(values) == ["settle_us", "peak_ma"], stdout
+    return {key: float(value) for key, value in values.items()}
+
+
+def figure(stdout):
+    return figures(stdout)["settle_us"]
 
 
 def slowest(stdout):
     return re.search(r"(?m)^slowest: (.+)$", stdout)[1]
+
+
+def highest(stdout):
+    return re.search(r"(?m)^highest current: (.+)$", stdout)[1]
 
 
 # KNOWN ANSWERS
@@ -68,6 +77,51 @@ def test_slow_ramp_counts_from_its_end(tmp_path):
     assert slowest(done.stdout) == "100 us ramp, vcas"
 
 
+def test_late_case_counts_from_the_arrival_of_the_common_mode(tmp_path):
+    # The supply is up at 10 ns and the common mode arrives at 1.01 us, so a figure taken from the ramp
+    # would read 1 us more.
+    done = run(known.write_set(tmp_path, {LATE: {"v(xdut.vcas)": 90e-9}}))
+    assert done.returncode == 0, done.stderr
+    assert figure(done.stdout) == pytest.approx(known.settle_time(90e-9) * 1e6, rel=0.01)
+    assert slowest(done.stdout) == "late input common mode, vcas"
+
+
+def test_late_case_whose_common_mode_is_present_fails(tmp_path):
+    done = run(known.write_set(tmp_path, **{LATE: {"common": 0.45}}))
+    assert done.returncode != 0
+    assert "late input common mode: the input common mode is at 0.450 V when the supply is up" in done.stderr
+
+
+# PEAK SUPPLY CURRENT
+def test_peak_current_of_a_known_bump(tmp_path):
+    done = run(known.write_set(tmp_path, **{LATE: {"peak": 9.4e-3}}))
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["peak_ma"] == pytest.approx(9.4, rel=1e-3)
+    assert highest(done.stdout) == "late input common mode"
+    assert "late input common mode: settled" in done.stdout and "peak supply current 9.400 mA" in done.stdout
+
+
+def test_steady_current_when_nothing_surges(tmp_path):
+    done = run(known.write_set(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["peak_ma"] == pytest.approx(known.CURRENT * 1e3, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second, label", [(LATE, FAST, "10 ns ramp"), (FAST, LATE, "late input common mode")])
+def test_highest_peak_wins_in_either_order(tmp_path, first, second, label):
+    done = run(known.write_set(tmp_path, **{first: {"peak": 7.0e-3}, second: {"peak": 12.5e-3}}))
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["peak_ma"] == pytest.approx(12.5, rel=1e-3)
+    assert highest(done.stdout) == label
+
+
+def test_supply_current_of_the_wrong_sign_fails(tmp_path):
+    done = run(known.write_set(tmp_path, **{FORCED: {"sign": 1.0}}))
+    assert done.returncode != 0
+    assert "forced zero-current state: the supply current ends at -5.400 mA drawn" in done.stderr
+    assert "peak_ma" not in done.stdout
+
+
 def test_ringing_counts_its_last_exit_from_the_band(tmp_path):
     # A 5 % overshoot ringing at 10 MHz leaves the 1 % band several times, and only the last exit counts.
     tau, ring = 150e-9, 2 * 3.141592653589793 * 10e6
@@ -80,13 +134,27 @@ def test_ringing_counts_its_last_exit_from_the_band(tmp_path):
 
 
 # RUNS THAT CANNOT BE JUDGED
-def test_missing_case_fails(tmp_path):
+@pytest.mark.parametrize("file", [FORCED, LATE])
+def test_missing_case_fails(tmp_path, file):
     known.write_set(tmp_path)
-    (tmp_path / FORCED).unlink()
+    (tmp_path / file).unlink()
     done = run(tmp_path)
     assert done.returncode != 0
-    assert "startup_forced.dat: missing" in done.stderr
-    assert "settle_us" not in done.stdout
+    assert f"{file}: missing" in done.stderr
+    assert "settle_us" not in done.stdout and "peak_ma" not in done.stdout
+
+
+def test_garbled_current_fails(tmp_path):
+    known.write_set(tmp_path)
+    lines = (tmp_path / LATE).read_text().splitlines()
+    words = lines[60].split()
+    words[4] = "nan"
+    lines[60] = " ".join(words)
+    (tmp_path / LATE).write_text("\n".join(lines) + "\n")
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "line 61: holds a value that is not finite" in done.stderr
+    assert "peak_ma" not in done.stdout
 
 
 def test_garbled_line_fails(tmp_path):
