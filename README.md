@@ -41,7 +41,7 @@ An off segment steers its tail current to vdd through a second pair of cascodes,
 | inp, inn | input | differential input at 0.9 V common mode, from 50 ohm per side |
 | outp, outn | output | differential output, about 1.60 V common mode at typical |
 | g0, g1, g2, g3 | input | static CMOS gain pins that enable 1, 2, 4 and 8 segments |
-| iref | input | reference current of 50 uA, sunk by the pin |
+| iref | input | reference current of 40 uA to 60 uA, 50 uA nominal, sunk by the pin |
 | vdd | supply | 1.71 V to 1.89 V |
 | vss | ground | |
 
@@ -82,7 +82,7 @@ The stretch rows are printed and gate nothing. Both are met: full-gain noise at 
 
 The datasheet (doc/datasheet.md) collects these rows with the figures that no row holds (compression, offset, supply rejection, input common-mode range) and the curves. The model (doc/model.rst) predicts the full-gain noise within 0.03 dB of the transistors at every corner from block simulations at the same corner, and its gate-resistance term stands for what the kit's models leave out.
 
-Three project rows are missed and stand in signoff/pending with their best figures: start-up at slow_cold, and both code-step glitch rows. The common-mode loop slews vgp too slowly for a code step of up to 1.9 mA a side, and the same late settling sets the start-up figure. Their design notes in doc/ record the attempts so far.
+Four project rows are missed and stand in signoff/pending with their best figures: start-up at slow_cold, both code-step glitch rows, and the saturation margin at 60 uA of iref at slow_cold, where the CMFB amplifier's output sink has 29 mV. The start-up, peak-current and iref figures of the bias block's revision are in the note "Bias start-up with a late input common mode, and the iref range", from single-bench runs. The common-mode loop slews vgp too slowly for a code step of up to 1.9 mA a side, and the same late settling sets the start-up figure. Their design notes in doc/ record the attempts so far.
 
 The drawn core is 93,118 um2 (core.area_um2, from the LVS of `signoff run signoff/core.toml`) and carries 7,078 fF of extracted wiring capacitance. Its layout is shown in doc/core_layout.png, made by `make plots-layout`. The same configuration passes both DRC decks with no violation and matches LVS (344 devices, 15 ports), and its planted layout fault (one segment's on-cascode drains crossed) is caught by LVS. The two planted circuit faults of signoff/thovra.toml are caught too: input devices of 8 fingers of 12 um by the gate_resistance row (0.39 to 0.48 nV/rtHz), and a segment schematic with its tail at half width by model_agreement (3.4 dB to 3.9 dB).
 

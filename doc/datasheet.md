@@ -30,7 +30,7 @@ An off segment steers its tail current to vdd through a second pair of cascodes,
 | inp, inn | input | differential input, 0.9 V common mode, from 50 ohm a side |
 | outp, outn | output | differential output, 1.60 V common mode at typical, non-inverting |
 | g0, g1, g2, g3 | input | static CMOS gain pins, enabling 1, 2, 4 and 8 segments |
-| iref | input | reference current of 50 uA, sunk by the pin |
+| iref | input | reference current of 40 uA to 60 uA (50 uA nominal), sunk by the pin |
 | vdd | supply | 1.71 V to 1.89 V |
 | vss | ground | |
 
@@ -45,8 +45,10 @@ The gain code is g0 + 2 g1 + 4 g2 + 8 g3, and equals the number of segments on. 
 | Input common mode | 0.8 V to 1.0 V, 0.9 V nominal (the full-gain, saturation and tail-current rows are judged at both ends, the other rows at 0.9 V) |
 | Source | 50 ohm a side, differential |
 | Load | the limiting amplifier's input pair (a copy of the output stage's pair on a 1 mA tail, on its own supply) |
-| Reference current | 50 uA into iref |
+| Reference current | 40 uA to 60 uA into iref, 50 uA nominal (the saturation row is also judged at 40 uA and 60 uA, the other rows at 50 uA) |
 | Gain pins | static CMOS levels, vss or vdd |
+
+The iref range is shown by the signal_headroom_iref row, run as `signoff sim signoff/thovra.toml headroom --corner typical,slow_cold,slow_hot,fast_hot --at iref=40e-6,60e-6 --at vcm=0.8,0.9,1.0` (extracted core, see the note "Bias start-up with a late input common mode, and the iref range"). Every bias device keeps at least 56.5 mV of saturation margin at 40 uA and 60 uA, and the row is missed only at slow_cold and 60 uA, where the CMFB amplifier's output sink has 29.4 mV.
 
 The sign-off corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, high passives), slow_hot (ss, 1.71 V, 85 C, high passives) and fast_hot (ff, 1.89 V, 85 C, low passives). Mismatch rows use 30 fixed-seed samples.
 
@@ -77,12 +79,14 @@ Rows marked "own" are the project's rows beside the specification's. Noise is in
 | common-mode shift over the 16 codes | at most 25 mV | 9.3 | 11.2 | slow_hot | extracted | thovra |
 | model against transistors, full-gain noise | at most 1 dB | 0.002 | 0.032 | slow_hot | model and extracted | thovra |
 | gate-resistance term at full gain (own) | at most 0.2 nV/rtHz | 0.106 | 0.116 | slow_hot, fast_hot | model | thovra |
-| start-up, bias within 1 % after the supply ramp (own) | at most 1.0 us | 0.85 | 1.06, missed | slow_cold | extracted | thovra |
+| start-up, bias within 1 % after the supply ramp, a forced restart or a late input common mode (own) | at most 1.0 us | 0.85 | 1.07, missed | slow_cold | extracted | startup |
+| peak supply current at start-up (own) | at most 11 mA | 6.76 | 9.82 | fast_hot | extracted | startup |
+| saturation margin of every judged device at iref 40 uA and 60 uA (own) | at least 50 mV | 90.8 | 29.4, missed | slow_cold, 60 uA | extracted | iref |
 | code-step common-mode glitch (own) | at most 50 mV | 816 | 841, missed | slow_cold | extracted | thovra |
 | code-step differential glitch (own) | at most 3 mV | 11.2 | 14.7, missed | slow_cold | extracted | thovra |
 | noise at full gain, core configuration (core_noise) | at most 3.0 nV/rtHz | 1.48 | 1.87 | fast_hot | extracted | core |
 
-Three of the project's own rows are missed and stand in signoff/pending with their best figures. Every row of the specification is met at every corner.
+The runs "startup" and "iref" are the single-bench runs of the note "Bias start-up with a late input common mode, and the iref range", made after the bias block's revision. Four of the project's own rows are missed and stand in signoff/pending with their best figures. Every row of the specification is met at every corner.
 
 The model gives the same figures from block simulations (model bench, `signoff sim signoff/thovra.toml model` at the four corners): full-gain noise 1.12 nV/rtHz to 1.87 nV/rtHz, noise drop 16.74 dB at typical against 16.78 dB on the transistors, and a systematic step error of 0.093 dB to 0.124 dB against 0.102 dB to 0.135 dB.
 
@@ -135,7 +139,7 @@ These figures have no row. Each comes from a bench that `make records` runs on t
 | supply rejection at 10 MHz, differential, input-referred, code 1 / 15 | 78 / 80 dB | 77.5 to 80.9 dB nominal; 47.9 / 65.5 dB worst of 30 samples | supply bench, four corners and 30 samples |
 | supply to output common mode, input-referred, code 1 / 15 | -2.2 / 21.3 dB | -6.0 to 25.3 dB | supply bench |
 | input common-mode range, full gain within 1 dB of its 0.9 V value | 0.62 V to 1.48 V | 0.69 V to 1.36 V at every corner | cmrange bench, four corners |
-| start-up, bias within 1 % after the supply ramp | 0.85 us | 0.65 us (fast_hot) to 1.06 us (slow_cold) | startup row of the sign-off |
+| start-up, bias within 1 % after the supply ramp | 0.85 us | 0.66 us (fast_hot) to 1.07 us (slow_cold) | startup bench, after the bias block's revision |
 | area of the drawn core | 93,118 um2 | | core.area_um2, `signoff run signoff/core.toml` |
 | supply power at full gain | 9.76 mW | | power row of the sign-off |
 
