@@ -38,17 +38,23 @@ def report(circuit, transistor_density):
     for name, value in sorted(terms.items(), key=lambda item: -item[1]):
         lines.append(f"full gain, {name}: {math.sqrt(value) * 1e9:.3f} nV/rtHz, {100 * value / total:.1f} %")
     segment = circuit.segment
-    lines.append(f"segment: G {segment.transconductance * 1e3:.4f} mS, {segment.current * 1e6:.2f} uA a side, "
-                 f"input capacitance {segment.input_capacitance * 1e15:.1f} fF, "
-                 f"output resistance {1 / segment.admittance.real / 1e3:.0f} kohm")
+    lines.append(f"segment: G {segment.transconductance * 1e3:.4f} mS, {segment.current * 1e6:.2f} uA a side "
+                 f"beyond its load unit, input capacitance {segment.input_capacitance * 1e15:.1f} fF, "
+                 f"output resistance {1 / segment.admittance.real / 1e3:.0f} kohm, "
+                 f"off capacitance {segment.off_admittance.imag / (2 * math.pi * noise.FREQUENCY) * 1e15:.1f} fF")
+    lines.append(f"keepers: {circuit.keepers.current * 1e6:.2f} uA a side")
+    starved = blocks.starved_codes(blocks.load_currents(segment, circuit.keepers))
+    if starved:
+        lines.append(f"codes {', '.join(map(str, starved))}: the load units outrun the tails and keepers, "
+                     "so the model takes the trim sources as off and the common mode as held")
     lines.append(f"gate resistance of one input device {circuit.gate.resistance():.3f} ohm "
                  f"({circuit.gate.fingers} fingers of {circuit.gate.width:g} um)")
     for code in range(1, 16):
         load = circuit.loads[code]
         lines.append(f"code {code}: gain {20 * math.log10(abs(noise.gain(circuit, code))):.3f} dB, "
                      f"deviation {deviations[code]:.4f} dB, noise {noise.input_noise(circuit, code) * 1e9:.3f} nV/rtHz, "
-                     f"source {load.current * 1e6:.1f} uA, R_L half {load.half_resistance:.2f} ohm, "
-                     f"source resistance {1 / load.admittance.real / 1e3:.2f} kohm")
+                     f"trim source {load.current * 1e6:.1f} uA, {1 / load.admittance.real / 1e3:.2f} kohm, "
+                     f"R_L half {load.half_resistance:.2f} ohm")
     return "\n".join(lines)
 
 

@@ -23,6 +23,10 @@ TECH = Path("sky130A") / "libs.tech" / "magic" / "sky130A.tech"
 # The layout contacts every input finger at its top end only.
 CONTACTED_ENDS = 1
 
+# DEVICE GROUPS
+LOAD_UNITS = ("xm8", "xm9", "xr1", "xr2", "xm10", "xm11", "xm12", "xm13")  # in the segment
+TRIM_SOURCES = ("xm1", "xm2", "xr3", "xr4")  # in the load, with the Miller resistors
+
 
 class ModelError(Exception):
     pass
@@ -155,7 +159,7 @@ def preamble(title, header, blocks, includes):
         "vin vin 0 dc 0 ac 1",
         "eip inp cm vin 0 0.5",
         "ein inn cm vin 0 -0.5",
-        "xbias iref inp inn vbn vbk vbo vcas vcmref vdd 0 bias",
+        "xbias iref inp inn vbn vbk vbo vcas vcmref vcr vgl vdd 0 bias",
     ]
     return lines
 
@@ -184,19 +188,23 @@ SPOT = f"lin 1 {FREQUENCY:g} {FREQUENCY:g}"
 
 def segment_deck(header, blocks):
     lines = preamble("one segment, on", header, blocks, ["segment.spice"])
-    lines += ["vg g 0 {vdd}", "xseg inp inn xp xn g vbn vcas vdd 0 segment"] + HELD
+    lines += ["vg g 0 {vdd}", "xseg inp inn xp xn g vbn vcas vcr vgl vdd 0 segment"] + HELD
     lines += [".control", "set num_threads=1", "op", "print i(vdp) i(vdn) > segment_op.txt",
               f"ac {SPOT}", "let transconductance = v(xp) - v(xn)",
               "print transconductance i(eip) i(ein) > segment_ac.txt"]
     lines += DIFFERENTIAL_DRIVE + [f"ac {SPOT}", "print i(vdp) i(vdn) > segment_admittance.txt"]
     lines += ["alter vin ac = 1", "alter @vdp[acmag] = 0", "alter @vdn[acmag] = 0",
-              f"noise v(xp, xn) vin {SPOT} 1", "print all > segment_noise.txt", "quit", ".endc", ".end"]
+              f"noise v(xp, xn) vin {SPOT} 1", "print all > segment_noise.txt"]
+
+    # same segment, off
+    lines += ["destroy all", "alter vg dc = 0"] + DIFFERENTIAL_DRIVE
+    lines += ["op", f"ac {SPOT}", "print i(vdp) i(vdn) > segment_off_admittance.txt", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def keepers_deck(header, blocks):
     lines = preamble("transconductor in mute, the keepers", header, blocks, ["transconductor.spice"])
-    lines += ["xgm inp inn xp xn 0 0 0 0 vbn vbk vcas vdd 0 transconductor"] + HELD
+    lines += ["xgm inp inn xp xn 0 0 0 0 vbn vbk vcas vcr vgl vdd 0 transconductor"] + HELD
     lines += [".control", "set num_threads=1", "op", "print i(vdp) i(vdn) > keepers_op.txt"]
     lines += DIFFERENTIAL_DRIVE + [f"ac {SPOT}", "print i(vdp) i(vdn) > keepers_admittance.txt"]
     lines += ["alter @vdn[acmag] = 0", f"noise v(xp, xn) vdp {SPOT} 1", "print all > keepers_noise.txt",
@@ -290,15 +298,18 @@ def fit_segment(folder):
     operating = read_values(folder / "segment_op.txt", ["i(vdp)", "i(vdn)"])
     small = read_values(folder / "segment_ac.txt", ["transconductance", "i(eip)"])
     output = read_values(folder / "segment_admittance.txt", ["i(vdp)"])
+    off = read_values(folder / "segment_off_admittance.txt", ["i(vdp)"])
     devices = device_noise(read_values(folder / "segment_noise.txt"))
     pair = ["xseg.xm1", "xseg.xm2"]
     total, flicker = pick(devices, pair)
-    rest, _ = pick(devices, under(devices, "xseg", leaving=pair))
+    units, _ = pick(devices, [f"xseg.{name}" for name in LOAD_UNITS])
+    rest, _ = pick(devices, under(devices, "xseg", leaving=pair + [f"xseg.{name}" for name in LOAD_UNITS]))
     omega = 2 * math.pi * FREQUENCY
     return Segment(transconductance=abs(small["transconductance"]), thermal=total - flicker, flicker=flicker,
-                   rest=rest, admittance=complex(admittance(output)),
+                   rest=rest, units=units, admittance=complex(admittance(output)),
+                   off_admittance=complex(admittance(off)),
                    input_capacitance=-complex(small["i(eip)"]).imag / (omega * 0.5),
-                   current=abs(operating["i(vdp)"]))
+                   current=-operating["i(vdp)"])
 
 
 def fit_keepers(folder):
@@ -335,7 +346,7 @@ def fit_loads(folder, codes):
         differential = admittance(read_values(folder / f"load_differential_{code:02d}.txt", ["i(vdp)"]))
         common = admittance(read_values(folder / f"load_common_{code:02d}.txt", ["i(vdp)"]))
         devices = device_noise(read_values(folder / f"load_noise_{code:02d}.txt"))
-        sources, _ = pick(devices, ["xload.xm1", "xload.xm2", "xload.xr3", "xload.xr4", "xload.xr5", "xload.xr6"])
+        sources, _ = pick(devices, [f"xload.{name}" for name in TRIM_SOURCES])
         conductance = (differential - common).real
         if conductance <= 0:
             raise ModelError(f"code {code}: R_L reads no conductance")
@@ -353,8 +364,15 @@ def fit_output(folder):
 
 
 def load_currents(segment, keepers):
-    """Each code's current in one load source: the segments that are on and the keeper."""
+    """Each code's current in one trim source: the keeper, and what each segment that is on
+    sinks beyond its own load unit."""
     return {code: len(segments_on(code)) * segment.current + keepers.current for code in range(16)}
+
+
+def starved_codes(currents):
+    """Codes at which the load units outrun the tails and keepers, so no trim current holds
+    the common mode at vcmref."""
+    return sorted(code for code, current in currents.items() if current <= 0)
 
 
 def characterise(header, folder, temperature, vdd, blocks=BLOCKS, pdk_root=None):
@@ -369,12 +387,18 @@ def characterise(header, folder, temperature, vdd, blocks=BLOCKS, pdk_root=None)
     output = fit_output(folder)
     run(load_sweep_deck(header, blocks, vdd), "load_sweep", folder)
     currents = load_currents(segment, keepers)
-    volts = gate_volts_for(folder / "load_sweep.txt", currents)
+    starved = starved_codes(currents)
+
+    # A starved code is fitted with its trim source off (vgp at vdd), which is the nearest the
+    # load can come. The model then still gives a figure, and model_agreement judges it.
+    volts = gate_volts_for(folder / "load_sweep.txt", {code: current for code, current in currents.items()
+                                                      if code not in starved})
+    volts.update({code: vdd for code in starved})
     run(load_deck(header, blocks, volts), "load", folder)
     loads = fit_loads(folder, volts)
     for code, load in loads.items():
-        if abs(load.current / currents[code] - 1) > 0.01:
-            raise ModelError(f"code {code}: the load source carries {load.current * 1e6:.1f} uA, not the code's current")
+        if code not in starved and abs(load.current / currents[code] - 1) > 0.01:
+            raise ModelError(f"code {code}: the trim source carries {load.current * 1e6:.1f} uA, not the code's current")
     return Circuit(temperature=temperature, segment=segment, loads=loads, keepers=keepers, output=output,
                    gate=input_gate(blocks, pdk_root))
 

@@ -23,7 +23,7 @@ def spread_deck(header, blocks_folder):
     lines = blocks.preamble("fifteen segments, each on its own senses", header, blocks_folder, ["segment.spice"])
     lines += ["vg g 0 {vdd}", "ehold hold 0 vcmref 0 1"]
     for segment in SEGMENTS:
-        lines += [f"xs{segment} inp inn xp{segment} xn{segment} g vbn vcas vdd 0 segment",
+        lines += [f"xs{segment} inp inn xp{segment} xn{segment} g vbn vcas vcr vgl vdd 0 segment",
                   f"vdp{segment} xpd{segment} hold dc 0", f"vdn{segment} xnd{segment} hold dc 0",
                   f"rsp{segment} xp{segment} xpd{segment} 1 noisy=0", f"rsn{segment} xn{segment} xnd{segment} 1 noisy=0"]
     lines += [".control", "set num_threads=1", f"ac {blocks.SPOT}"]

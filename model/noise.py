@@ -23,18 +23,20 @@ class Segment:
     transconductance: float     # (i_xp - i_xn) / (v_inp - v_inn), S
     thermal: float              # input pair channel noise
     flicker: float              # input pair flicker noise
-    rest: float                 # cascodes, tail and gate driver
+    rest: float                 # nfet cascodes, tail and gate driver
+    units: float                # load units, their degeneration and pfet cascodes
     admittance: complex         # output admittance while on
+    off_admittance: complex     # output admittance while off
     input_capacitance: float    # one input's gate capacitance, F
-    current: float              # drain current of one side, A
+    current: float              # one side's tail current less its load unit's, A
 
 
 @dataclass(frozen=True)
 class Load:
-    current: float              # one source's current at this code, A
-    admittance: complex         # one source with its degeneration
+    current: float              # one trim source's current at this code, A
+    admittance: complex         # one trim source with its Miller branch
     half_resistance: float      # one half of R_L, ohm
-    sources: float              # both pfet sources with their degeneration
+    sources: float              # both trim sources and their Miller resistors
 
 
 @dataclass(frozen=True)
@@ -88,11 +90,17 @@ def thermal_voltage(temperature, resistance):
 
 
 def core_impedance(circuit, code, conducting=None):
-    """One side's impedance at xp: R_L half, load source, the segments that are on, keeper,
-    and the output stage's input. conducting is the number of segments on (code's own)."""
+    """One side's impedance at xp: R_L half, trim source, the segments that are on, keepers
+    with every segment off, and the output stage's input. conducting is the number of
+    segments on (code's own).
+
+    The keepers' admittance is read in mute, so it already holds fifteen off segments, and
+    each segment that is on swaps its off admittance for its on admittance.
+    """
     count = len(segments_on(code)) if conducting is None else conducting
     load = circuit.loads[code]
-    admittance = (1 / load.half_resistance + load.admittance + count * circuit.segment.admittance
+    segment = circuit.segment
+    admittance = (1 / load.half_resistance + load.admittance + count * (segment.admittance - segment.off_admittance)
                   + circuit.keepers.admittance + circuit.output.admittance)
     return 1 / admittance
 
@@ -126,8 +134,9 @@ def noise_terms(circuit, code, source_resistance=SOURCE_RESISTANCE, source_noise
         "input pairs": n * segment.thermal,
         "flicker": n * segment.flicker,
         "cascodes and tails": n * segment.rest,
+        "load units": n * segment.units,
         "keepers": circuit.keepers.noise,
-        "load sources": load.sources,
+        "trim sources": load.sources,
         "load resistors": 2 * thermal_voltage(kelvin, 1 / load.half_resistance),
     }
     terms = {name: division * density / transconductance ** 2 for name, density in currents.items()}

@@ -22,16 +22,16 @@ def circuit(thermal=8e-24, transconductance=2e-3, half_resistance=1e15, output_n
     """A made-up circuit: 2 mS a segment, each segment's input pair giving 8e-24 A^2/Hz, so
     one segment alone refers 2e-18 V^2/Hz to the input. Every other block is silent unless
     given, and R_L is open unless given."""
-    segment = noise.Segment(transconductance=transconductance, thermal=thermal, flicker=0.0, rest=0.0,
-                            admittance=0j, input_capacitance=capacitance, current=125e-6)
+    segment = noise.Segment(transconductance=transconductance, thermal=thermal, flicker=0.0, rest=0.0, units=0.0,
+                            admittance=0j, off_admittance=0j, input_capacitance=capacitance, current=4e-6)
     loads = {}
     for code in range(16):
         extra = 0j if impedances is None else 1 / impedances.get(code, half_resistance) - 1 / half_resistance
-        loads[code] = noise.Load(current=150e-6 + 125e-6 * code, admittance=extra,
+        loads[code] = noise.Load(current=25e-6 + 4e-6 * code, admittance=extra,
                                  half_resistance=half_resistance, sources=0.0)
     gate = gate or noise.Gate(sheet=0.0, contact=0.0, width=2, length=0.35, fingers=48, contacted_ends=1)
     return noise.Circuit(temperature=300.0, segment=segment, loads=loads,
-                         keepers=noise.Keepers(admittance=0j, noise=0.0, current=150e-6),
+                         keepers=noise.Keepers(admittance=0j, noise=0.0, current=25e-6),
                          output=noise.OutputStage(gain=2.0, noise=output_noise, admittance=0j), gate=gate)
 
 
@@ -220,6 +220,7 @@ def test_segment_fit_needs_both_input_devices(tmp_path):
     write(tmp_path / "segment_op.txt", "i(vdp) = -1.25e-04\ni(vdn) = -1.25e-04\n")
     write(tmp_path / "segment_ac.txt", "transconductance = -2.4e-03,1.0e-05\ni(eip) = -5e-06,-7.6e-06\n")
     write(tmp_path / "segment_admittance.txt", "i(vdp) = -7.7e-07,-2.1e-07\n")
+    write(tmp_path / "segment_off_admittance.txt", "i(vdp) = -3.5e-11,-6.9e-07\n")
     write(tmp_path / "segment_noise.txt", NOISE_LINES)
     with pytest.raises(blocks.ModelError, match="xseg.xm2"):
         blocks.fit_segment(tmp_path)
