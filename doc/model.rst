@@ -19,11 +19,12 @@ differential input-referred noise density is
 
    v_n^2(N) = 2 4kT R_S                                   (source, when counted)
             + 2 4kT r_g / N                               (gate resistance)
-            + |1 + j w R_S C_in|^2 [ ( N (S_th + S_f + S_r) + S_k + S_p(N) + 2 4kT / R_h ) / (N G)^2
+            + |1 + j w R_S C_in|^2 [ ( N (S_th + S_f + S_r + S_u) + S_k + S_p(N) + 2 4kT / R_h ) / (N G)^2
                                      + S_o / |N G Z(N)|^2 ]
 
-   Z(N)  = 1 / ( 1/R_h + Y_p(N) + N Y_s + Y_k + Y_o )
+   Z(N)  = 1 / ( 1/R_h + Y_p(N) + N (Y_s - Y_x) + Y_k + Y_o )
    A(N)  = N G Z(N) A_o / (1 + j w R_S C_in)
+   I_p(N) = I_k + N I_s
    r_g   = ( R_sq W_f / (3 L) + R_c ) / n_f
 
 The noise terms S are densities of the differential output current (i_xp - i_xn) of a block
@@ -36,12 +37,21 @@ current noise would. The step law follows from the same parameters: the deviatio
 N is |20 log10(A(N)/A(15)) - 20 log10(N/15)|, and the model's systematic step error is its
 largest value.
 
+Each segment carries its own pair of load units with their degeneration and pfet
+cascodes, so their noise S_u and their share of the output admittance scale with N like
+the input pairs. The units' term falls 3 dB a doubling, as the pairs' does. The load
+keeps R_L and the two trim sources. A trim source carries I_p(N), the keeper current I_k
+plus, for every segment that is on, the part I_s of the tail's half that its load unit
+leaves. The keepers' admittance Y_k is read in mute, so it holds all fifteen segments off,
+and a segment that turns on replaces its off admittance Y_x by its on admittance Y_s.
+
 Parameters
 ----------
 
 Every parameter but the gate geometry comes from a block deck that model/blocks.py writes
 around the corner's model header. Each deck includes the bias block, so the blocks see the
-same vbn, vcas and vbo as in the circuit, and holds xp and xn at vcmref through 1 ohm senses.
+same vbn, vcas, vcr, vgl and vbo as in the circuit, and holds xp and xn at vcmref through
+1 ohm senses.
 
 .. list-table::
    :header-rows: 1
@@ -50,19 +60,30 @@ same vbn, vcas and vbo as in the circuit, and holds xp and xn at vcmref through 
    * - Parameter
      - Meaning
      - Block simulation
-   * - G, C_in / 15, Y_s
-     - segment transconductance, gate capacitance of one of its inputs, output admittance
-     - one segment, on: AC at 10 MHz from the input and from the held drains
-   * - S_th, S_f, S_r
-     - input pair channel and flicker noise, and the cascodes, tail and driver
-     - the same deck, .noise with each device's contribution (its thermal and 1/f parts)
-   * - S_k, Y_k
-     - keepers and their cascodes
+   * - G, C_in / 15, Y_s, I_s
+     - segment transconductance, gate capacitance of one of its inputs, output admittance,
+       current that one side sinks beyond its load unit
+     - one segment, on: operating point, then AC at 10 MHz from the input and from the held
+       drains
+   * - Y_x
+     - output admittance of an off segment
+     - the same deck with the segment's pin low
+   * - S_th, S_f
+     - input pair channel and flicker noise
+     - the on segment, .noise with each device's contribution (its thermal and 1/f parts)
+   * - S_u
+     - load units xm8 and xm9, their degeneration xr1 and xr2, pfet cascodes xm10 to xm13
+     - the same .noise
+   * - S_r
+     - nfet cascodes, tail and gate driver
+     - the same .noise
+   * - S_k, Y_k, I_k
+     - keepers and their cascodes, and the admittance of the transconductor in mute
      - the transconductor in mute
    * - S_p(N), Y_p(N), R_h
-     - pfet sources with their degeneration, and one half of R_L
-     - the load at each code's current: vgp is set from a sweep so that one source carries
-       N I_seg + I_k, then AC with differential and common-mode drive, and .noise
+     - trim sources xm1 and xm2 with the Miller resistors xr3 and xr4, and one half of R_L
+     - the load at each code's trim current: vgp is set from a sweep so that one trim
+       source carries I_p(N), then AC with differential and common-mode drive, and .noise
    * - A_o, S_o, Y_o
      - output stage gain, input-referred noise and input admittance
      - the output stage into the limiting-amplifier stand-in
@@ -74,20 +95,27 @@ same vbn, vcas and vbo as in the circuit, and holds xp and xn at vcmref through 
      - the segment schematic, and the layout's device table for the contacted end
 
 The kit's MOS models carry no gate resistance and the extraction is capacitance only, so
-the gate term is the model's alone. The CMFB amplifier and the bias block act on the common
-mode only, so their noise cancels in the differential output and the model leaves them out.
-The segment's tail sits in S_r, where it cancels likewise. The model carries no wiring
+the gate term is the model's alone. The CMFB amplifier, the bias block and the centre-tap
+capacitor act on the common mode only, so their noise cancels in the differential output
+and the model leaves them out. vgp is a common-mode node too, so the load deck holds it
+with a source and the Miller branches load xp and xn as they do in the circuit. The
+segment's tail sits in S_r, where it cancels likewise. The model carries no wiring
 capacitance, which the agreement below shows it does not need at 10 MHz.
+
+If the load units outrun the tails and keepers at some code (I_p(N) at or below zero), no
+trim current can hold the common mode at vcmref. The model bench then names those codes,
+fits the load with the trim sources off (vgp at vdd) and still prints its figures, so that
+model_agreement judges the result.
 
 Agreement with the transistors
 ------------------------------
 
-From ``signoff sim signoff/thovra.toml model --corner typical,slow_cold,slow_hot,fast_hot``
-(run folder build/records/model_corners), and the sign-off in ``.ci/run`` on commit f591ca1
-gave the same figures. The transistor figure is the whole circuit with
-the extracted core, set up as the noise bench sets it up, and it equals the noise row's
-figure at every corner. The step error of the transistors is the step_error_systematic row
-of the last whole sign-off run.
+The figures below are from the model bench on the schematic of the tracking load, one
+corner a run: ``signoff sim signoff/thovra.toml model --corner CORNER --schematic`` into
+build/run/model (typical), build/run/model_slow_cold, build/run/model_slow_hot and
+build/run/model_fast_hot. The transistor figure is the whole circuit on the core's
+schematic, set up as the noise bench sets it up. The drawn core still holds the first
+load, so no figure here comes from an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -98,51 +126,49 @@ of the last whole sign-off run.
      - noise_error_db
      - Model drop, dB
      - Model step error, dB
-     - Transistor step error, dB
      - Gate term, nV/rtHz
    * - typical
-     - 1.481
-     - 1.480
-     - 0.002
-     - 16.74
-     - 0.094
-     - 0.102
+     - 1.438
+     - 1.438
+     - 0.001
+     - 15.76
+     - 0.063
      - 0.106
    * - slow_cold
-     - 1.120
-     - 1.123
-     - 0.025
-     - 15.46
-     - 0.097
-     - 0.111
+     - 1.097
+     - 1.096
+     - 0.012
+     - 14.28
+     - 0.065
      - 0.093
    * - slow_hot
-     - 1.754
-     - 1.761
-     - 0.032
-     - 16.92
-     - 0.124
-     - 0.135
+     - 1.702
+     - 1.703
+     - 0.005
+     - 15.93
+     - 0.097
      - 0.116
    * - fast_hot
-     - 1.872
-     - 1.867
-     - 0.021
-     - 18.03
-     - 0.093
-     - 0.111
+     - 1.796
+     - 1.800
+     - 0.017
+     - 17.20
+     - 0.098
      - 0.116
 
-The model's noise drop from one segment to fifteen at typical is 16.74 dB, against 16.78 dB
-on the transistors (noise row). Its step error runs 0.01 dB to 0.02 dB below the
-transistors'. The model holds xp and xn at vcmref at every code, where the common-mode loop
-lets them move by up to 11 mV, but we have not isolated the cause of that difference.
+The noise and steps benches were not run on the tracking load for this note, so the
+transistors' noise drop and step error are not compared here.
 
 At full gain and typical, the model splits the noise as follows (nV/rtHz, share of the
-power): input pairs 1.15 (60.5 %), output stage 0.66 (19.6 %), pfet sources with their
-degeneration 0.46 (9.5 %), R_L 0.40 (7.2 %), keepers 0.24 (2.6 %), gate resistance 0.11
-(0.5 %), input pair flicker 0.04, cascodes, tails and drivers 0.04. At fast_hot the output
-stage's share rises to 27.9 %.
+power): input pairs 1.15 (64.1 %), output stage 0.58 (16.5 %), load units with their
+degeneration and cascodes 0.44 (9.4 %), R_L 0.40 (7.7 %), trim sources with the Miller
+resistors 0.15 (1.1 %), gate resistance 0.11 (0.5 %), keepers 0.10 (0.5 %), input pair
+flicker 0.04, nfet cascodes, tails and drivers 0.04. At fast_hot the output stage's share
+rises to 24.3 %.
+
+Each segment sinks 6.5 uA a side beyond its load unit at typical (3.1 uA at fast_hot,
+11.9 uA at slow_cold), so a trim source carries 31.6 uA at one segment and 123 uA at
+fifteen at typical. An off segment leaves about 22 fF a side on xp and xn.
 
 Sweep over N and source resistance
 ----------------------------------
@@ -234,12 +260,24 @@ Checks on the model
   the project's gate_resistance row (at most 0.2 nV/rtHz, the bound that the finger width
   was chosen for).
 - tests/test_model.py checks the expression against hand-computed cases: with no source
-  resistance each doubling gains exactly 3 dB, and with 50 ohm a side the doublings from 1
-  to 2 and 2 to 4 gain 1.501 dB and 1.005 dB. It also checks the referral of the later
-  stages, the step law with the worst code in either place, and that missing or garbled
-  block results fail.
-- Two planted faults in signoff/thovra.toml patch the segment schematic. Eight fingers of
-  12 um on the input devices raise the gate term to 0.39 to 0.48 nV/rtHz, which the
-  gate_resistance row refuses. A segment tail at half its width makes the model disagree
-  with the extracted circuit by 3.4 dB to 3.9 dB, which model_agreement refuses. Both were
-  run with ``signoff run signoff/thovra.toml --only faults``.
+  resistance each doubling gains exactly 3 dB, input pairs and load units alike, and with
+  50 ohm a side the doublings from 1 to 2 and 2 to 4 gain 1.765 dB and 1.253 dB. It also
+  checks the referral of the later stages, the off segments that stay on the output, the
+  trim current at each code, the step law with the worst code in either place, and that
+  missing or garbled block results fail.
+- Two planted faults in signoff/thovra.toml patch the segment schematic. Both still apply
+  to the segment of the tracking load, and each was run with the model bench at typical on
+  a patched copy of the tree, on the schematic (``signoff sim signoff/thovra.toml model
+  --corner typical --schematic``).
+
+  * Eight fingers of 12 um on the input devices raise the gate term to 0.441 nV/rtHz, which
+    the gate_resistance row refuses. model_agreement reads 0.378 dB there, all of it the
+    gate term that only the model carries.
+  * A segment tail at half its width leaves the load units 58 uA a side above the tail at
+    every code. The whole circuit then loses its common mode, and the model, which holds it,
+    disagrees with it by 3.26 dB (2.17 nV/rtHz against 3.16 nV/rtHz), which model_agreement
+    refuses.
+
+  The first load's faults gave 0.39 to 0.48 nV/rtHz and 3.4 dB to 3.9 dB with
+  ``signoff run signoff/thovra.toml --only faults`` on the extracted core. That run has not
+  been repeated for the tracking load.

@@ -18,12 +18,13 @@ FOUR_KT = 4 * noise.BOLTZMANN * 300.0  # 1.6567788e-20 J
 
 
 def circuit(thermal=8e-24, transconductance=2e-3, half_resistance=1e15, output_noise=0.0, capacitance=0.0,
-            gate=None, impedances=None):
+            gate=None, impedances=None, units=0.0, off_admittance=0j, keeper_admittance=0j):
     """A made-up circuit: 2 mS a segment, each segment's input pair giving 8e-24 A^2/Hz, so
     one segment alone refers 2e-18 V^2/Hz to the input. Every other block is silent unless
     given, and R_L is open unless given."""
-    segment = noise.Segment(transconductance=transconductance, thermal=thermal, flicker=0.0, rest=0.0, units=0.0,
-                            admittance=0j, off_admittance=0j, input_capacitance=capacitance, current=4e-6)
+    segment = noise.Segment(transconductance=transconductance, thermal=thermal, flicker=0.0, rest=0.0, units=units,
+                            admittance=0j, off_admittance=off_admittance, input_capacitance=capacitance,
+                            current=4e-6)
     loads = {}
     for code in range(16):
         extra = 0j if impedances is None else 1 / impedances.get(code, half_resistance) - 1 / half_resistance
@@ -31,14 +32,14 @@ def circuit(thermal=8e-24, transconductance=2e-3, half_resistance=1e15, output_n
                                  half_resistance=half_resistance, sources=0.0)
     gate = gate or noise.Gate(sheet=0.0, contact=0.0, width=2, length=0.35, fingers=48, contacted_ends=1)
     return noise.Circuit(temperature=300.0, segment=segment, loads=loads,
-                         keepers=noise.Keepers(admittance=0j, noise=0.0, current=25e-6),
+                         keepers=noise.Keepers(admittance=keeper_admittance, noise=0.0, current=25e-6),
                          output=noise.OutputStage(gain=2.0, noise=output_noise, admittance=0j), gate=gate)
 
 
 # PARALLEL-DEVICE EXPRESSION
 def test_each_doubling_gains_three_db_without_source_resistance():
     gate = noise.Gate(sheet=40.0, contact=20.0, width=3, length=0.5, fingers=10, contacted_ends=1)
-    model = circuit(gate=gate)
+    model = circuit(gate=gate, units=4e-24)
     for code in (1, 2, 4):
         assert noise.doubling_gain_db(model, code, source_resistance=0.0) == pytest.approx(10 * math.log10(2), abs=1e-6)
 
@@ -48,17 +49,19 @@ def test_source_resistance_takes_from_each_doubling():
     # With 4kT = 1.6567788e-20 at 300 K and 50 ohm a side:
     #   source        2 x 4kT x 50           = 1.6567788e-18
     #   input pairs   8e-24 / (2e-3)^2 / N   = 2.0e-18 / N
+    #   load units    4e-24 / (2e-3)^2 / N   = 1.0e-18 / N
     #   gate          2 x 4kT x 10 / N       = 3.3135576e-19 / N
-    # N = 1: 3.98813456e-18 (1.99703 nV/rtHz), N = 2: 2.82245668e-18 (1.68002),
-    # N = 4: 2.23961774e-18 (1.49654), so 1 to 2 gains 1.50143 dB and 2 to 4 gains 1.00453 dB.
+    # N = 1: 4.98813456e-18 (2.23341 nV/rtHz), N = 2: 3.32245668e-18 (1.82276),
+    # N = 4: 2.48961774e-18 (1.57785), so 1 to 2 gains 1.76479 dB and 2 to 4 gains 1.25327 dB.
     gate = noise.Gate(sheet=40.0, contact=20.0, width=3, length=0.5, fingers=10, contacted_ends=1)
-    model = circuit(gate=gate)
+    model = circuit(gate=gate, units=4e-24)
     assert gate.resistance() == pytest.approx(10.0)
-    assert noise.input_noise(model, 1, 50.0, source_noise=True) == pytest.approx(1.99703e-9, rel=1e-5)
-    assert noise.input_noise(model, 2, 50.0, source_noise=True) == pytest.approx(1.68002e-9, rel=1e-5)
-    assert noise.input_noise(model, 4, 50.0, source_noise=True) == pytest.approx(1.49654e-9, rel=1e-5)
-    assert noise.doubling_gain_db(model, 1, 50.0) == pytest.approx(1.50143, abs=1e-4)
-    assert noise.doubling_gain_db(model, 2, 50.0) == pytest.approx(1.00453, abs=1e-4)
+    assert noise.noise_terms(model, 2, 50.0)["load units"] == pytest.approx(0.5e-18)
+    assert noise.input_noise(model, 1, 50.0, source_noise=True) == pytest.approx(2.23341e-9, rel=1e-5)
+    assert noise.input_noise(model, 2, 50.0, source_noise=True) == pytest.approx(1.82276e-9, rel=1e-5)
+    assert noise.input_noise(model, 4, 50.0, source_noise=True) == pytest.approx(1.57785e-9, rel=1e-5)
+    assert noise.doubling_gain_db(model, 1, 50.0) == pytest.approx(1.76479, abs=1e-4)
+    assert noise.doubling_gain_db(model, 2, 50.0) == pytest.approx(1.25327, abs=1e-4)
     assert noise.doubling_gain_db(model, 2, 50.0) < noise.doubling_gain_db(model, 1, 50.0) < 3.0
 
 
@@ -110,6 +113,16 @@ def test_step_error_is_the_worst_code_in_either_place(low, high):
     assert deviations[high] == pytest.approx(0.9151, abs=1e-4)
     assert deviations[low] == pytest.approx(0.4455, abs=1e-4)
     assert noise.step_error_db(model) == pytest.approx(0.9151, abs=1e-4)
+
+
+def test_off_segments_stay_on_the_output_at_every_code():
+    # The keepers' admittance, read in mute, holds fifteen off segments of 1/15 kohm each.
+    # At code 15 that leaves R_L alone (100 ohm). At code 1 fourteen off segments stay beside
+    # it: 1 / (10 mS + 14 / 15 kohm) = 91.463 ohm, 20 log10(0.91463) = -0.7751 dB.
+    model = circuit(half_resistance=100.0, off_admittance=1 / 15e3 + 0j, keeper_admittance=1e-3 + 0j)
+    assert abs(noise.core_impedance(model, 15)) == pytest.approx(100.0)
+    assert abs(noise.core_impedance(model, 1)) == pytest.approx(91.4634, abs=1e-3)
+    assert noise.step_deviations(model)[1] == pytest.approx(0.7751, abs=1e-4)
 
 
 def test_step_error_with_one_strong_segment():
@@ -214,6 +227,80 @@ def test_gate_volts_refuse_a_current_out_of_range_or_a_rising_sweep(tmp_path):
     rising = sweep_file(tmp_path / "r.txt", np.linspace(0, 3e-3, 37))
     with pytest.raises(blocks.ModelError, match="does not fall"):
         blocks.gate_volts_for(rising, {15: 1e-3})
+
+
+SEGMENT_DEVICES = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7") + blocks.LOAD_UNITS
+
+
+def segment_results(folder, devices=SEGMENT_DEVICES):
+    # each device 1e-12 V/rtHz (1e-24 A^2/Hz through the 1 ohm senses), the input pair's a
+    # third of it flicker, and one driver device 2e-12
+    write(folder / "segment_op.txt", "i(vdp) = -6.5e-06\ni(vdn) = -6.5e-06\n")
+    write(folder / "segment_ac.txt", "transconductance = -2.4e-03,1.0e-05\ni(eip) = -5e-06,-7.6e-06\n")
+    write(folder / "segment_admittance.txt", "i(vdp) = -7.7e-07,-2.1e-07\n")
+    write(folder / "segment_off_admittance.txt", "i(vdp) = -3.5e-11,-6.9e-07\n")
+    lines = []
+    for name in devices:
+        kind = "r" if name.startswith("xr") else "m"
+        lines.append(f"onoise.{kind}.xseg.{name}.element = 1.0e-12")
+        if name in ("xm1", "xm2"):
+            lines.append(f"onoise.{kind}.xseg.{name}.element.1overf = {math.sqrt(1 / 3) * 1e-12:.9e}")
+    lines.append("onoise.m.xseg.xdrv.xm5.element = 2.0e-12")
+    write(folder / "segment_noise.txt", "\n".join(lines) + "\n")
+
+
+def test_segment_fit_splits_pair_units_and_rest(tmp_path):
+    segment_results(tmp_path)
+    segment = blocks.fit_segment(tmp_path)
+    assert segment.thermal == pytest.approx(2e-24 * 2 / 3)
+    assert segment.flicker == pytest.approx(2e-24 / 3)
+    assert segment.units == pytest.approx(8e-24)
+    assert segment.rest == pytest.approx(5e-24 + 4e-24)
+    assert segment.current == pytest.approx(6.5e-6)
+    assert segment.admittance == pytest.approx(complex(1.54e-6, 0.42e-6))
+    assert segment.off_admittance == pytest.approx(complex(7e-11, 1.38e-6))
+
+
+@pytest.mark.parametrize("gone", ["xm2", "xm10", "xr2"])
+def test_segment_fit_needs_every_named_device(tmp_path, gone):
+    segment_results(tmp_path, [name for name in SEGMENT_DEVICES if name != gone])
+    with pytest.raises(blocks.ModelError, match=f"xseg.{gone}"):
+        blocks.fit_segment(tmp_path)
+
+
+def test_segment_fit_needs_the_off_admittance(tmp_path):
+    segment_results(tmp_path)
+    (tmp_path / "segment_off_admittance.txt").unlink()
+    with pytest.raises(blocks.ModelError, match="missing"):
+        blocks.fit_segment(tmp_path)
+
+
+def test_trim_current_is_the_keepers_and_what_the_units_leave():
+    model = circuit()
+    currents = blocks.load_currents(model.segment, model.keepers)
+    assert currents[0] == pytest.approx(25e-6)
+    assert currents[15] == pytest.approx(85e-6)
+    assert blocks.starved_codes(currents) == []
+    outrun = replace(model.segment, current=-5e-6)
+    currents = blocks.load_currents(outrun, model.keepers)
+    assert currents[5] == pytest.approx(0.0, abs=1e-12)
+    assert blocks.starved_codes(currents) == list(range(5, 16))
+
+
+def test_load_fit_needs_the_trim_sources_and_their_miller_resistors(tmp_path):
+    write(tmp_path / "load_op_15.txt", "i(vdp) = 8.5e-05\n")
+    write(tmp_path / "load_differential_15.txt", "i(vdp) = -3.2e-03,-1.0e-05\n")
+    write(tmp_path / "load_common_15.txt", "i(vdp) = -1.0e-05,-1.0e-05\n")
+    lines = [f"onoise.m.xload.{name}.element = 1.0e-12" for name in ("xm1", "xm2", "xr3")]
+    write(tmp_path / "load_noise_15.txt", "\n".join(lines) + "\n")
+    with pytest.raises(blocks.ModelError, match="xload.xr4"):
+        blocks.fit_loads(tmp_path, [15])
+    write(tmp_path / "load_noise_15.txt", "\n".join(lines + ["onoise.r.xload.xr4.element = 1.0e-12"]) + "\n")
+    load = blocks.fit_loads(tmp_path, [15])[15]
+    assert load.sources == pytest.approx(4e-24)
+    assert load.current == pytest.approx(85e-6)
+    # (6.4 mS - 20 uS) is R_L's half conductance
+    assert load.half_resistance == pytest.approx(1 / 6.38e-3)
 
 
 def test_segment_fit_needs_both_input_devices(tmp_path):
