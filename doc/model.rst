@@ -5,9 +5,10 @@ The model in model/ predicts Thovra's input-referred noise at 10 MHz and its gai
 code from parameters that it fits, at the corner being judged, to simulations of the
 blocks alone. It is the parallel-device expression of Leach's report (Noise Relations for
 Parallel Connected Transistors, section 2, equations 38 and 39) carried to this circuit,
-where each segment keeps its own tail current (section 2.2 of the report) and every stage
-after the input pairs is referred back through the gain. The model bench compares it with
-the whole circuit, extracted core included, in the same run.
+where each segment keeps its own tail current (section 2.2 of the report) and its own load
+units, and every stage after the input pairs is referred back through the gain. The model
+bench compares it with the whole circuit at the same corner, on the extracted core in
+sign-off.
 
 Equations
 ---------
@@ -173,13 +174,14 @@ fifteen at typical. An off segment leaves about 22 fF a side on xp and xn.
 Sweep over N and source resistance
 ----------------------------------
 
-``make model-sweep`` runs the model and the whole circuit (extracted core) at every N from
-1 to 15 and source resistances of 0, 50, 100, 200 and 500 ohm a side, the source's noise
-counted, and at 50 ohm with the source noiseless (typical, run folder
-build/records/model_sweep, about 7 minutes on two processes). The zero-ohm source is 1 mohm,
-because ngspice takes no zero resistor. Over all 90 cases the model is within 0.09 dB of
-the transistors, the largest difference at N = 1 with 500 ohm. doc/noise_n.png plots the
-50 ohm, source-noiseless case.
+``make model-sweep`` runs the model and the whole circuit at every N from 1 to 15 and
+source resistances of 0, 50, 100, 200 and 500 ohm a side, the source's noise counted, and
+at 50 ohm with the source noiseless. The zero-ohm source is 1 mohm, because ngspice takes
+no zero resistor. For the tracking load we ran it on the core's schematic at typical
+(``signoff sim signoff/records/thovra.toml model_sweep --corner typical --schematic``, run
+folder build/run/model_sweep, about 4 minutes on two processes). Over all 90 cases the
+model is within 0.072 dB of the transistors, the largest difference at N = 1 with 500 ohm.
+doc/noise_n.png still plots the first load's sweep on its extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -191,44 +193,45 @@ the transistors, the largest difference at N = 1 with 500 ohm. doc/noise_n.png p
      - 2 to 4, dB
      - 4 to 8, dB
    * - 0 ohm
-     - 13.47
-     - 1.48
-     - 5.45
-     - 5.12
-     - 4.72
+     - 11.82
+     - 1.44
+     - 5.35
+     - 4.93
+     - 4.43
    * - 50 ohm
-     - 13.54
-     - 1.96
-     - 5.36
-     - 4.83
-     - 3.98
+     - 11.90
+     - 1.93
+     - 5.23
+     - 4.59
+     - 3.64
    * - 100 ohm
-     - 13.61
-     - 2.35
-     - 5.26
-     - 4.57
-     - 3.45
+     - 11.98
+     - 2.32
+     - 5.11
+     - 4.29
+     - 3.10
    * - 200 ohm
-     - 13.76
-     - 2.97
-     - 5.09
-     - 4.14
-     - 2.74
+     - 12.13
+     - 2.95
+     - 4.90
+     - 3.81
+     - 2.40
    * - 500 ohm
-     - 14.26
-     - 4.35
-     - 4.64
-     - 3.25
-     - 1.73
+     - 12.63
+     - 4.33
+     - 4.37
+     - 2.88
+     - 1.46
 
 The doubling gains are the transistors'. The model's are within 0.02 dB of each.
 
-- The noise falls faster than 3 dB a doubling at low N. The input pairs' own term falls
-  exactly 3 dB a doubling, but the later stages (keepers, load, R_L, output stage) are
-  referred back through N G and fall as 1/N^2, and they dominate at N = 1 (13.5 nV/rtHz).
+- The noise falls faster than 3 dB a doubling at low N. The input pairs' and load units'
+  terms fall exactly 3 dB a doubling, but the later stages (keepers, trim sources, R_L,
+  output stage) are referred back through N G and fall as 1/N^2, and they dominate at
+  N = 1 (11.8 nV/rtHz).
 - As Leach's expression predicts, the source resistance takes from every doubling, most at
   high N where the amplifier's own noise is small: from 4 to 8 segments the noise falls
-  4.72 dB with no source resistance and 1.73 dB with 500 ohm a side.
+  4.43 dB with no source resistance and 1.46 dB with 500 ohm a side.
 - The input capacitance term stays small at 10 MHz. At 500 ohm, w R_S C_in is about 0.11
   and raises every referred term by about 1 %.
 
@@ -239,18 +242,24 @@ Step-error distribution
 seeds (1 to 30) of a deck that holds fifteen segments side by side, each on its own held
 drains, on the segment schematic at typical with mismatch on. It then draws each segment's
 transconductance 1000 times from that spread (seed 1) and evaluates the model's step law
-with the typical corner's fitted load. The figures below are from that run.
+with the typical corner's fitted load. For the tracking load we ran its two mismatch.py
+steps by hand, with the model.json of the typical model run above (schematic) and the
+samples in build/run/segment_spread.
 
-- Segment spread: 0.77 % (one sigma) over 450 segments in 30 samples.
-- The model with the 30 measured samples' own segments: median 0.125 dB, largest 0.303 dB.
-- 1000 draws: median 0.123 dB, 95th percentile 0.201 dB, 99th percentile 0.236 dB,
-  largest 0.322 dB. 6 draws of 1000 exceed 0.25 dB and none exceeds 0.5 dB.
-- The transistors' 30 samples of the steps bench (whole circuit, extracted core) give a
-  median of 0.134 dB and a largest of 0.215 dB.
+- Segment spread: 0.78 % (one sigma) over 450 segments in 30 samples.
+- The model with the 30 measured samples' own segments: median 0.093 dB, largest 0.166 dB.
+- 1000 draws: median 0.095 dB, 95th percentile 0.172 dB, 99th percentile 0.207 dB,
+  largest 0.294 dB. 3 draws of 1000 exceed 0.25 dB and none exceeds 0.5 dB.
+- The systematic step error is 0.063 dB, against 0.094 dB with the first load.
 
-The model leaves out mismatch outside the segments (load sources, R_L halves, keepers,
-output stage), which moves every code alike to first order and so does not enter the step
-law.
+The steps bench, which gives the transistors' samples, was not run for this note. With
+the first load on its extracted core it gave a median of 0.134 dB and a largest of
+0.215 dB over 30 samples.
+
+The model leaves out mismatch outside the segments' transconductance (load units, trim
+sources, R_L halves, keepers, output stage). A load unit's mismatch moves the trim current
+and the common mode, not the signal current, and the others move every code alike to first
+order, so none of them enters the step law.
 
 Checks on the model
 -------------------

@@ -187,7 +187,7 @@ SPOT = f"lin 1 {FREQUENCY:g} {FREQUENCY:g}"
 
 
 def segment_deck(header, blocks):
-    lines = preamble("one segment, on", header, blocks, ["segment.spice"])
+    lines = preamble("one segment, on and off", header, blocks, ["segment.spice"])
     lines += ["vg g 0 {vdd}", "xseg inp inn xp xn g vbn vcas vcr vgl vdd 0 segment"] + HELD
     lines += [".control", "set num_threads=1", "op", "print i(vdp) i(vdn) > segment_op.txt",
               f"ac {SPOT}", "let transconductance = v(xp) - v(xn)",
