@@ -276,8 +276,8 @@ Checks on the model
   missing or garbled block results fail.
 - Two planted faults in signoff/thovra.toml patch the segment schematic. Both still apply
   to the segment of the tracking load, and each was run with the model bench at typical on
-  a patched copy of the tree, on the schematic (``signoff sim signoff/thovra.toml model
-  --corner typical --schematic``).
+  a patched copy of the tree (build/faults), on the schematic (``signoff sim
+  signoff/thovra.toml model --corner typical --schematic``).
 
   * Eight fingers of 12 um on the input devices raise the gate term to 0.441 nV/rtHz, which
     the gate_resistance row refuses. model_agreement reads 0.378 dB there, all of it the
@@ -285,7 +285,7 @@ Checks on the model
   * A segment tail at half its width leaves the load units 58 uA a side above the tail at
     every code. The whole circuit then loses its common mode, and the model, which holds it,
     disagrees with it by 3.26 dB (2.17 nV/rtHz against 3.16 nV/rtHz), which model_agreement
-    refuses.
+    refuses. The same patch at fast_hot gives 3.42 dB (2.80 nV/rtHz against 4.15 nV/rtHz).
 
   The first load's faults gave 0.39 to 0.48 nV/rtHz and 3.4 dB to 3.9 dB with
   ``signoff run signoff/thovra.toml --only faults`` on the extracted core. That run has not
