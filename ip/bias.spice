@@ -59,11 +59,11 @@ xm28 vbk vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 
 
 * OUTPUT STAGE BIAS
 * The same arrangement with one output-pair finger gated by vcmref, where the CM loop holds
-* xp and xn, so xm10's drain follows the output tail's. xm10 runs at the tail's 4.17 uA/um.
+* xp and xn, so xm10's drain follows the output tail's. xm10 runs at the tail's 2.08 uA/um.
 xm9 p9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 xm23 q vbc p9 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-xm24 q vcmref so vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm10 so vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=11.5 l=0.5 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+xm24 q vcmref so vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm10 so vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=23 l=0.5 nf=2 ad=3.335 as=6.67 pd=24.08 ps=48.16
 xr14 q vbo vss sky130_fd_pr__res_high_po w=0.35 l=92
 xc8 q vbo sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xm25 vbo vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

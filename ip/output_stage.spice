@@ -8,8 +8,9 @@ xm1 outp xp src vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 nf=12 ad=6.96 as=8.12
 xm2 outn xn src vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * TAIL
-* 1 mA, twenty times the vbo diode; wide for a VDSAT near 0.1 V at slow_cold
-xm3 src vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.4
+* 1 mA, twenty times the vbo diode. 2 uA/um keeps VDSAT under the 0.18 V that the tail node
+* keeps at slow_hot with xp at 8/15 of vdd, and at iref 60 uA.
+xm3 src vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=480 l=0.5 nf=40 ad=69.6 as=73.08 pd=491.6 ps=516.18
 
 * LOADS
 * 400 ohm, a 0.2 V drop puts outp and outn near 1.6 V
