@@ -49,7 +49,21 @@ charge at turn-off, one side (pC)                                  0.75         
 glitch cm_mv, typical              448             390             310             158
 =================================  ==============  ==============  ==============  ==============
 
-Neither row meets its aim. Turn-off leads turn-on by 3.2 ns at typical, so the driver breaks before it makes, but not within the 1 ns wanted, and a segment's pfet and nfet crossings differ by up to 3.6 ns against 0.3 ns. The charge that a turn-off leaves is what the glitch bench sees. The other corners were not run for crossings.
+Neither row meets its aim. Turn-off leads turn-on by 3.2 ns at typical, so the driver breaks before it makes, but not within the 1 ns wanted, and a segment's pfet and nfet crossings differ by up to 3.6 ns against 0.3 ns. The charge that a turn-off leaves is what the glitch bench sees.
+
+The same scratch copy was run at the other corners on the committed design (decks made from build/run/g_glitch, 0.2 ns steps):
+
+==================================  ==============  ==============  ==============
+corner                              slow_cold       slow_hot        fast_hot
+==================================  ==============  ==============  ==============
+nfet turn-on crossings (ns)         72.7 to 73.7    55.6 to 56.5    34.1 to 34.8
+nfet turn-off crossings (ns)        69.9 to 70.3    52.0 to 52.4    30.4 to 30.7
+turn-on less turn-off (ns)          3.0             3.5             3.7
+pfet less nfet crossing (ns)        -16.9 to -1.2   -2.0 to 5.7     -0.6 to 4.0
+glitch cm_mv                        396             216             202
+==================================  ==============  ==============  ==============
+
+At slow_cold the pfet pair crosses up to 17 ns early, because its sink at twice the nfet sink's current outruns the nfet limiters there, and that corner has the largest glitch.
 
 Not fixed
 ---------
