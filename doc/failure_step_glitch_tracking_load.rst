@@ -12,10 +12,10 @@ exact copy, 10.5 um caps                           310        578        337    
 10 pF more on vgl                                  305
 falling pfet gate leads, pfet sink at 3x           505
 falling pfet gate leads, pfet sink at 2x           158
-the same with the trim, Miller and bias changes    162        391        222       206
+with the trim, Miller, bias and CMFB changes       162        396        217       202
 =================================================  =========  =========  ========  ==========
 
-The runs are build/run/glitch0 to glitch5 and build/run/f_glitch, in that order. At fast_hot the second run was refused by the post script because the core common mode still moved 1.16 mV in the 40 ns before the step from 8 to 9. The differential figure is 0 mV wherever the run was read, because the schematic is symmetric and the input is zero. Every row is the largest excursion over the bench's steps, and the steps between mute and full gain set it.
+The runs are build/run/glitch0 to glitch5 and build/run/g_glitch, in that order. At fast_hot the second run was refused by the post script because the core common mode still moved 1.16 mV in the 40 ns before the step from 8 to 9. The differential figure is 0 mV wherever the run was read, because the schematic is symmetric and the input is zero. Every row is the largest excursion over the bench's steps, and the steps between mute and full gain set it.
 
 Cause
 -----
