@@ -39,25 +39,48 @@ DEVICES = {
     "miller": (MIM, dict(w=14, l=14)),
 }
 
-# Common-centroid order of the fifteen segments by gain pin (8 is g3, 4 g2, 2 g1, 1 g0)
-ORDER = [8, 4, 8, 2, 8, 4, 8, 1, 8, 4, 8, 2, 8, 4, 8]
-GAIN_PIN = {1: "g0", 2: "g1", 4: "g2", 8: "g3"}
+# Room kept in every segment for the next revision's devices: cell and count. Generated with
+# the others so that the reserved band follows their drawn size.
+RESERVED = {
+    "load_unit": (PFET, dict(w=8, l=1, nf=4, **ONE_SIDE), 2),
+    "load_degeneration": (RES, dict(l=1, viagb=100), 2),
+    "steering": (PFET_LVT, dict(w=8, l=0.35, nf=8, **ONE_SIDE), 4),
+}
+RESERVED_GAP = 1.5  # between reserved cells, and the n-well margin
+
+# FLOOR PLAN
+# Two rows of segments about the load, the top row mirrored. Every gain group is point-symmetric
+# about the centre of the core, so its centroid is the core's in both directions. g0 cannot share
+# that point, so it sits next to the centre opposite an inner dummy.
+PITCH = 70.0  # segment pitch
+SPINE = 10.0  # gap at the centre of each row, for the input risers and the trunk bridge
+ROWS = {
+    "bottom": [None, "g3", "g2", "g3", "g1", "g0", "g3", "g2", "g3", None],
+    "top": [None, "g3", "g2", "g3", "dummy", "g1", "g3", "g2", "g3", None],
+}
+COLUMNS = len(ROWS["bottom"])
+END = COLUMNS * PITCH + SPINE
+CENTRE = END / 2
 PAIR_GROUPS = "ABBA"  # input fingers: A is inp (drain dp), B is inn (drain dn)
 
-PITCH = 70.0  # segment pitch
-SEGMENTS = len(ORDER) + 2  # a dummy at each end
+
+def column_x(index):
+    return index * PITCH + (SPINE if index >= COLUMNS // 2 else 0.0)
+
 
 # LAYERS
 LAYER = {
     "nwell": (64, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
-    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "diff": (65, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20),
+    "diff": (65, 20),
 }
-LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
-PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
+LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
+PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16), "m5": (72, 16)}
 
 STRAP = 0.28  # m2 strap height
 STUB = 0.4  # m3 stub width
 TRACK = 0.5  # m4 track width
+VIA4_PITCH = 1.6
 
 
 def snap(value):
@@ -68,7 +91,8 @@ def snap(value):
 def make_cells():
     OUT.mkdir(parents=True, exist_ok=True)
     with open(OUT / "cells.txt", "w") as listing:
-        for name, (generator, parameters) in DEVICES.items():
+        cells = list(DEVICES.items()) + [(name, entry[:2]) for name, entry in RESERVED.items()]
+        for name, (generator, parameters) in cells:
             words = " ".join(f"{key} {value}" for key, value in parameters.items())
             listing.write(f"{name} {generator} {words}\n")
     rcfile = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
@@ -116,10 +140,17 @@ class Device:
 
 # DRAWING
 class Drawing:
-    def __init__(self, devices):
-        self.cell = gdstk.Cell("core")
+    def __init__(self, devices, name="core"):
+        self.cell = gdstk.Cell(name)
         self.devices = devices
         self.stubs = []
+        self.blocked = []  # output stubs of the row below, which the load's drops must miss
+
+    def clear(self, x, space=1.0):
+        """x moved right until it is clear of every blocked column."""
+        while any(abs(x - other) < space for other in self.blocked):
+            x += 0.1
+        return snap(x)
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -150,6 +181,19 @@ class Drawing:
         self.via2(x, y)
         self.centred("m3", x, y, 0.5, 0.5)
         self.via3(x, y)
+
+    def via4(self, x, y):
+        self.centred("via4", x, y, 0.8, 0.8)
+        self.centred("m4", x, y, 1.18, 1.18)
+        self.centred("m5", x, y, 1.42, 1.42)
+
+    def via4_row(self, x0, x1, y, pitch=VIA4_PITCH):
+        """via4 cuts along a line, as many as fit between x0 and x1."""
+        count = max(1, int((x1 - x0 - 1.42) / pitch) + 1)
+        start = (x0 + x1) / 2 - (count - 1) * pitch / 2
+        for index in range(count):
+            self.via4(start + index * pitch, y)
+        return count
 
     def stub(self, x, y0, y1, top="m4", bottom="m2"):
         """Vertical m3 from a strap or track at y0 to one at y1."""
@@ -272,12 +316,22 @@ RAMP_Y = 3.3  # bottom of the ramp capacitors, beside the tail
 RAMP_EXITS = (17.5, 18.5)  # m4 from the top and bottom plates, 1.34 um clear of the capacitor for m3
 TRACKS = {
     "vdd": 24.4, "goff": 29.6, "gon": 30.4, "gb": 31.2, "sn": 32.0, "pon": 32.8, "poff": 33.6, "pb": 34.4,
-    "vcas": 35.2, "g0": 36.0, "g1": 36.8, "g2": 37.6, "g3": 38.4, "xp": 43.0, "xn": 49.0,
+    "vcas": 35.2, "g0": 36.0, "g1": 36.8, "g2": 37.6, "g3": 38.4, "xp": 43.3, "xn": 50.0,
 }
 INPUT_SPACING = 1.2  # between the two input straps, whose coupling counts twice
 VSS_TRACKS = [(0.5, 2.8), (19.35, 19.85)]
+SHIELD = (39.2, 39.8)  # vss between the pin lines and the outputs
 LOCAL = {"goff", "gon", "gb", "sn", "pon", "poff", "pb"}  # tracks that stay within their segment
-SHORT = {"xp", "xn"}  # tracks that end at their last stub, to keep the output capacitance down
+GLOBAL = ["vdd", "vcas", "g0", "g1", "g2", "g3"]  # tracks joined between the rows at both ends
+OUTPUT_WIDTH = 6.0  # xp and xn tracks
+ROW_TOP = 53.0  # top of the xn track
+VSS_STRAP = (0.0, 5.2)  # m5 over the tails
+TRUNKS = {"inn": (6.8, 9.6), "inp": (11.2, 14.0)}  # m5 input trunks over the tails
+FEED = {"inn": -0.7, "inp": 0.85}  # trunk drops beside the segment's centre, between the cascode drains
+RISER = 3.4  # m5 risers of xp and xn
+INPUT_RISERS = {"inp": CENTRE - 10.0, "inn": CENTRE}
+BAR = 3.0  # m4 vss bars at the core's ends
+INNER_VBN = 12.0  # vbn's height through the inner dummy, whose own tail gate is on vss
 
 # CASCODE GATE DRIVER
 # Devices left to right in the zones beside the cascodes: cell, strip nets, gate net.
@@ -388,12 +442,14 @@ def driver(d, x0, side, gain):
     d.rect("nwell", left, CASCODE_RING - 0.265, right, max(p.y(p.device.y1) for p in wells))
 
 
-def segment(d, x0, gain=None, instance=None):
-    """One segment with its left edge at x0, or a dummy with every terminal on vss when gain is None.
+def segment(d, gain=None, instance=None, inner=False):
+    """One segment in its own cell, or a dummy with every terminal on vss when gain is None.
+    An inner dummy carries the row's lines through.
 
     instance is the segment's name in the transconductor schematic. Its inner nets are named
     after it, because LVS cannot tell identical segments apart and would leave the inner
     nets of all but one unnamed in the extracted netlist."""
+    x0 = 0.0
     centre = x0 + PITCH / 2
     dummy = gain is None
 
@@ -434,9 +490,8 @@ def segment(d, x0, gain=None, instance=None):
         inputs = None
     else:
         pair.straps(strips, PAIR_ROWS)
-        # The input straps run on into the next segment's, so the inputs need no track.
-        rows = pair.gates(gates, {"inn": 0, "inp": INPUT_SPACING}, extend={"inn": [x0, x0 + PITCH], "inp": [x0, x0 + PITCH]})
-        inputs = {"inn": rows["inn", "top"], "inp": rows["inp", "top"], "vbn": gate}
+        rows = pair.gates(gates, {"inn": 0, "inp": INPUT_SPACING})
+        inputs = {"inn": rows["inn", "top"], "inp": rows["inp", "top"]}
 
     # CASCODES
     # Two mirrored cells, each an on and an off cascode sharing the drain of its input device
@@ -453,7 +508,8 @@ def segment(d, x0, gain=None, instance=None):
             d.stub(out, CASCODE_ROWS["dp"], CASCODE_RING)
             d.stub(out + step, rows["vss", "bottom"], CASCODE_RING)
             d.stub(out + 2 * step, rows["vss", "top"], CASCODE_RING)
-        return inputs
+        row_pieces(d, gain, inner)
+        return
 
     plus.straps(["xp", "dp", "vdd"], CASCODE_ROWS, extend={"vdd": [centre]})
     minus.straps(["xn", "dn", "vdd"], CASCODE_ROWS, extend={"vdd": [centre]})
@@ -480,20 +536,97 @@ def segment(d, x0, gain=None, instance=None):
         d.name(prefix + net, "m4", centre, TRACKS[net])
     for net in ("sn", "pb"):
         d.name(prefix + "xdrv/" + net, "m4", centre, TRACKS[net])
-    return inputs
+
+    # INPUT FEED
+    # inp leaves its strap on m3, because a via3 there would sit too close to the vss track above.
+    x = centre + FEED["inn"]
+    d.stack(x, inputs["inn"])
+    trunk = sum(TRUNKS["inn"]) / 2
+    d.rect("m4", x - 0.165, trunk, x + 0.165, inputs["inn"])
+    d.via4(x, trunk)
+    x = centre + FEED["inp"]
+    low = inputs["inn"] - 0.9
+    d.via2(x, inputs["inp"])
+    d.rect("m3", x - STUB / 2, low, x + STUB / 2, inputs["inp"])
+    d.via3(x, low)
+    trunk = sum(TRUNKS["inp"]) / 2
+    d.rect("m4", x - 0.165, trunk, x + 0.165, low)
+    d.via4(x, trunk)
+    input_runs(d, inputs)
+    row_pieces(d, gain, inner)
+
+
+def input_runs(d, inputs):
+    """m3 over each input strap wherever no other m3 crosses it, stitched down with via2s."""
+    others = [p.bounding_box() for p in d.cell.polygons if (p.layer, p.datatype) == LAYER["m3"]]
+    for net, y in inputs.items():
+        straps = [p.bounding_box() for p in d.cell.polygons if (p.layer, p.datatype) == LAYER["m2"]
+                  and abs((p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2 - y) < 0.01
+                  and p.bounding_box()[1][0] - p.bounding_box()[0][0] > 20]
+        (x0, _), (x1, _) = straps[0]
+        blocked = sorted((b[0][0] - 0.5, b[1][0] + 0.5) for b in others
+                         if b[0][1] < y + 0.5 and b[1][1] > y - 0.5)
+        start = x0 + 0.3
+        for low, high in blocked + [(x1 - 0.3, x1 - 0.3)]:
+            if low - start > 1.0:
+                d.rect("m3", start, y - STUB / 2, low, y + STUB / 2)
+                count = int((low - start - 0.4) / 2.0) + 1
+                for index in range(count):
+                    d.via2(start + 0.2 + index * (low - start - 0.4) / max(count - 1, 1), y)
+            start = max(start, high)
+
+
+def row_pieces(d, gain, inner):
+    """The row's lines across one pitch, so that abutting segments join them."""
+    dummy = gain is None
+    for y0, y1 in VSS_TRACKS + [SHIELD]:
+        d.rect("m4", 0, y0, PITCH, y1)
+    d.rect("m5", 0, VSS_STRAP[0], PITCH, VSS_STRAP[1])
+    d.via4_row(2.0, PITCH - 2.0, sum(VSS_TRACKS[0]) / 2, pitch=4.0)
+    if dummy and not inner:
+        return
+    for net in GLOBAL:
+        d.track(0, PITCH, TRACKS[net])
+    if not dummy:
+        for net in LOCAL:
+            d.track(0.3, PITCH - 0.3, TRACKS[net])
+    for net in ("xp", "xn"):
+        d.track(0, PITCH, TRACKS[net], OUTPUT_WIDTH)
+    for y0, y1 in TRUNKS.values():
+        d.rect("m5", 0, y0, PITCH, y1)
+    d.stub(1.0, TAIL_RING, CASCODE_RING, bottom="m4")
+    if inner:
+        # vbn drops under the dummy's own tail gate strap and rises again at the far side
+        for x in (0.0, PITCH - 0.3):
+            d.rect("m2", x, INNER_VBN - STRAP / 2, x + 0.3, VBN + STRAP / 2)
+        d.strap(0, PITCH, INNER_VBN)
 
 
 # LOAD AND KEEPERS
 # Mirrored about the row's centre line: the xp half on the left, the xn half on the right.
-BAND = 52.0  # ring centre line of the load band
-DEGENERATION_RING = BAND + 17.5
-BAND_TRACKS = {"vdd": DEGENERATION_RING + 4.15, "vgp": DEGENERATION_RING + 7.0,
-               "vbk": DEGENERATION_RING + 8.0, "vss": DEGENERATION_RING + 9.0}
-LOAD_ROWS = {"out": BAND + 1.0, "source": BAND + 14.8}
-KEEPER_ROWS = {"out": BAND + 4.5, "vss": BAND + 0.9, "kp": BAND + 1.9}
+SENSE_WIDTH = 3.0  # m3 from each resistor end down to its output track
+SENSE_VIAS = (-1.0, 0.0, 1.0)
+DEGENERATION_VIAS = (-1.5, -0.5, 0.5, 1.5)
+BAND_HEIGHT = 27.75  # from the band's ring line to the top of its vss track, with the gap to the row above
+VDD_WIDTH = 4.0  # the band's vdd track, which carries both halves' current
 
 
-def load_half(d, centre, side):
+def boundary(x, side):
+    """The nearest segment edge at or beyond x, leftwards for side -1 and rightwards for side 1."""
+    edges = sorted({column_x(i) for i in range(COLUMNS)} | {column_x(i) + PITCH for i in range(COLUMNS)})
+    return max(e for e in edges if e <= x) if side < 0 else min(e for e in edges if e >= x)
+
+
+def band_rows(band):
+    """Heights in the load band from its ring centre line."""
+    degeneration = band + 17.5
+    tracks = {"vdd": degeneration + 4.15, "vgp": degeneration + 7.0, "vbk": degeneration + 8.0,
+              "vss": degeneration + 9.0}
+    return degeneration, tracks, {"out": band + 1.0, "source": band + 14.8}, {"out": band + 4.5, "vss": band + 0.9, "kp": band + 1.9}
+
+
+def load_half(d, centre, side, band):
+    degeneration_ring, band_tracks, load_rows, keeper_rows = band_rows(band)
     out, source, kept = ("xp", "sp", "kp") if side < 0 else ("xn", "sn", "kn")
     mirror = side > 0
     widths = {key: d.devices[key].x1 - d.devices[key].x0 for key in DEVICES}
@@ -511,86 +644,97 @@ def load_half(d, centre, side):
 
     # GAIN RESISTOR HALF
     offset = 1.0
-    resistor = d.place("resistor", at(offset, "resistor"), BAND, mirror)
+    resistor = d.place("resistor", at(offset, "resistor"), band, mirror)
     bottom, top = (resistor.box(b) for b in resistor.device.terminals)
     middle = (bottom[0] + bottom[2]) / 2
-    d.via1(middle, (bottom[1] + bottom[3]) / 2)
-    d.stub(middle, (bottom[1] + bottom[3]) / 2, TRACKS[out])
+    end = (bottom[1] + bottom[3]) / 2
+    # The resistor's outer end is the sense point, so its drop to the output track is wide.
+    d.rect("m3", middle - SENSE_WIDTH / 2, TRACKS[out], middle + SENSE_WIDTH / 2, end)
+    for step in SENSE_VIAS:
+        d.via1(middle + step, end)
+        d.via2(middle + step, end)
+        d.via3(middle + step, TRACKS[out])
+    sense = (middle, end)
     tap_y = (top[1] + top[3]) / 2
     d.via1(middle, tap_y)
     d.strap(min(middle, centre), max(middle, centre), tap_y)
     resistor.ring_vias([resistor.left() + 1.0, resistor.right() - 1.0])
     pieces.append((resistor.left(), resistor.right()))
-    d.stub(outer(resistor) - side * 1.0, BAND, BAND_TRACKS["vss"], bottom="m4")
+    d.stub(outer(resistor) - side * 1.0, band, band_tracks["vss"], bottom="m4")
 
     # MILLER CAPACITOR
     offset += widths["resistor"] + 2.0
-    miller = d.place("miller", at(offset, "miller"), BAND + 2.5, not mirror)
+    miller = d.place("miller", at(offset, "miller"), band + 2.5, not mirror)
     plate, contact = (miller.box(b) for b in miller.device.plates)
     middle = (plate[0] + plate[2]) / 2
-    d.rect("m4", middle - 1.0, BAND + 0.1, middle + 1.0, plate[1] + 1.0)
-    d.stub(middle, TRACKS[out], BAND + 0.3, bottom="m4")
+    drop = d.clear(middle)
+    d.rect("m4", min(middle, drop) - 1.0, band + 0.1, max(middle, drop) + 1.0, plate[1] + 1.0)
+    d.stub(drop, TRACKS[out], band + 0.3, bottom="m4")
 
     # CURRENT SOURCE
     offset += widths["miller"] + 3.5
-    pfet = d.place("source", at(offset, "source"), BAND, mirror)
+    pfet = d.place("source", at(offset, "source"), band, mirror)
     count = len(pfet.device.strips)
     pfet.straps([source if i % 2 == 0 else out for i in range(count)],
-                {source: LOAD_ROWS["source"], out: LOAD_ROWS["out"]})
+                {source: load_rows["source"], out: load_rows["out"]})
     gap = (inner(pfet) + outer(miller)) / 2
     vgp = pfet.gates(["vgp"] * (count - 1), {"vgp": 0}, extend={"vgp": [gap]})["vgp", "top"]
     d.stack(gap, vgp)
     d.rect("m4", gap, vgp - TRACK / 2, (contact[0] + contact[2]) / 2, vgp + TRACK / 2)
-    d.stub(gap, vgp, BAND_TRACKS["vgp"], bottom="m4")
+    d.stub(gap, vgp, band_tracks["vgp"], bottom="m4")
     left, right = pfet.left(), pfet.right()
     span = right - left
-    for fraction in (0.1, 0.37, 0.63, 0.9):
-        d.stub(left + fraction * span, TRACKS[out], LOAD_ROWS["out"], top="m2", bottom="m4")
+    for fraction in (0.05, 0.13, 0.28, 0.38, 0.62, 0.72, 0.87, 0.95):
+        d.stub(d.clear(left + fraction * span), TRACKS[out], load_rows["out"], top="m2", bottom="m4")
     pfet.ring_vias([left + 0.2 * span, left + 0.5 * span, left + 0.8 * span])
-    d.track(left, right, BAND)
+    d.track(left, right, band)
     # vdd comes up at a segment boundary, clear of the drivers
-    boundary = PITCH * (math.floor(inner(pfet) / PITCH) if side < 0 else math.ceil(inner(pfet) / PITCH))
-    d.stub(boundary + side * 2.5, TRACKS["vdd"], BAND, bottom="m4")
-    d.stub(outer(pfet) - side * 1.0, BAND, BAND_TRACKS["vdd"], bottom="m4")
+    # on the far side of the boundary from the keeper's vcas column
+    d.stub(boundary(inner(pfet), side) - side * 2.5, TRACKS["vdd"], band, bottom="m4")
+    d.stub(outer(pfet) - side * 1.0, band, band_tracks["vdd"], bottom="m4")
 
     # DEGENERATION
     ends = []
     for index in range(2):
         position = outer(pfet) - side * (3.0 + index * (widths["degeneration"] + 3.0))
-        unit = d.place("degeneration", position - (0 if side < 0 else widths["degeneration"]), DEGENERATION_RING, mirror)
+        unit = d.place("degeneration", position - (0 if side < 0 else widths["degeneration"]), degeneration_ring, mirror)
         low, high = (unit.box(b) for b in unit.device.terminals)
         middle = (low[0] + low[2]) / 2
-        d.via1(middle, (low[1] + low[3]) / 2)
-        d.stub(middle, LOAD_ROWS["source"], (low[1] + low[3]) / 2, top="m2")
-        d.via1(middle, BAND_TRACKS["vdd"])
-        d.stack(middle, BAND_TRACKS["vdd"])
+        # Each unit carries half of its side's current, more than one via can take.
+        for step in DEGENERATION_VIAS:
+            d.via1(middle + step, (low[1] + low[3]) / 2)
+            d.stub(middle + step, load_rows["source"], (low[1] + low[3]) / 2, top="m2")
+            d.via1(middle + step, band_tracks["vdd"])
+            d.stack(middle + step, band_tracks["vdd"])
         unit.ring_vias([unit.left() + 1.0, unit.right() - 1.0])
         ends += [unit.left(), unit.right()]
     rings = ends + [outer(pfet) + side * 2.0]
-    d.track(min(rings), max(rings), DEGENERATION_RING)
-    d.stub(outer(pfet) + side * 1.5, DEGENERATION_RING, BAND_TRACKS["vss"], bottom="m4")
-    d.track(min(ends + [outer(pfet)]), max(ends + [outer(pfet)]), BAND_TRACKS["vdd"])
+    d.track(min(rings), max(rings), degeneration_ring)
+    d.stub(outer(pfet) + side * 1.5, degeneration_ring, band_tracks["vss"], bottom="m4")
+    supply = (min(ends + [outer(pfet)]), max(ends + [outer(pfet)]))
 
     # KEEPER
     offset += widths["source"] + 3.0
-    sink = d.place("keeper_sink", at(offset, "keeper_sink"), BAND, mirror)
+    sink = d.place("keeper_sink", at(offset, "keeper_sink"), band, mirror)
     offset += widths["keeper_sink"] + 1.5
-    cascode = d.place("keeper_cascode", at(offset, "keeper_cascode"), BAND, mirror)
+    cascode = d.place("keeper_cascode", at(offset, "keeper_cascode"), band, mirror)
     count = len(sink.device.strips)
     strips = [kept if i % 2 == 0 else out for i in range(len(cascode.device.strips))]
     ends = [cascode.strip_x(i) for i, net in enumerate(strips) if net == kept]
-    sink.straps(["vss" if i % 2 == 0 else kept for i in range(count)], {"vss": KEEPER_ROWS["vss"], kept: KEEPER_ROWS["kp"]},
+    sink.straps(["vss" if i % 2 == 0 else kept for i in range(count)], {"vss": keeper_rows["vss"], kept: keeper_rows["kp"]},
                 extend={kept: ends})
-    cascode.straps(strips, {out: KEEPER_ROWS["out"], kept: KEEPER_ROWS["kp"]})
+    cascode.straps(strips, {out: keeper_rows["out"], kept: keeper_rows["kp"]})
     for index in (0, count // 2, count - 1):
-        d.stub(sink.strip_x(index), KEEPER_ROWS["vss"], BAND)
-    d.stub(cascode.strip_x(strips.index(out)), TRACKS[out], KEEPER_ROWS["out"], top="m2", bottom="m4")
+        d.stub(sink.strip_x(index), keeper_rows["vss"], band)
+    drain = cascode.strip_x(strips.index(out))
+    drop = d.clear(drain)
+    d.stub(drop, TRACKS[out], keeper_rows["out"], top="m2", bottom="m4")
+    d.strap(min(drain, drop), max(drain, drop), keeper_rows["out"])
     vbk = sink.gates(["vbk"] * (count - 1), {"vbk": 0})["vbk", "top"]
     # vcas comes up at a segment boundary, clear of the drivers, and picks up the gates on both sides
-    boundary = PITCH * (math.ceil(outer(cascode) / PITCH) if side < 0 else math.floor(outer(cascode) / PITCH))
-    column = boundary + side * 2.5
+    column = boundary(outer(cascode), -side) + side * 2.5
     rows = cascode.gates(["vcas"] * (len(strips) - 1), {"vcas": 0}, extend={"vcas": [column]})
-    d.stub(sink.x((sink.device.x0 + sink.device.x1) / 2), vbk, BAND_TRACKS["vbk"])
+    d.stub(sink.x((sink.device.x0 + sink.device.x1) / 2), vbk, band_tracks["vbk"])
     d.stub(column, TRACKS["vcas"], max(rows.values()), top="m2", bottom="m4")
     for y in rows.values():
         d.via2(column, y)
@@ -598,72 +742,140 @@ def load_half(d, centre, side):
     # The cascode's ring is too short for a stack beside its drain stub, so it joins the sink's ring on m2.
     ring = cascode.x(cascode.device.ring[0][2] - 0.25)
     join = inner(sink) + side * 2.0
-    d.via1(ring, BAND, vertical=False)
-    d.strap(min(ring, join), max(ring, join), BAND)
+    d.via1(ring, band, vertical=False)
+    d.strap(min(ring, join), max(ring, join), band)
     pieces.append(tuple(sorted((inner(sink), outer(cascode) + side * 1.5))))
-    d.stub(outer(cascode) + side * 1.0, BAND, BAND_TRACKS["vss"], bottom="m4")
+    d.stub(outer(cascode) + side * 1.0, band, band_tracks["vss"], bottom="m4")
     for x0, x1 in pieces:
-        d.track(x0, x1, BAND)
-    return outer(cascode), gap, tap_y
+        d.track(x0, x1, band)
+    return dict(outer=outer(cascode), gap=gap, tap=tap_y, sense=sense, supply=supply)
 
 
 def instance_names(gains):
-    """Schematic names of the segments in row order: the transconductor numbers them xs1 to xs15
-    by gain pin (g0 first), and each pin's segments are taken from left to right."""
+    """Schematic names of the segments in drawing order: the transconductor numbers them xs1 to xs15
+    by gain pin (g0 first), and each pin's segments are taken bottom row first, left to right."""
     first = {"g0": 1, "g1": 2, "g2": 4, "g3": 8}
     names = []
     for gain in gains:
-        if gain is None:
-            names.append(None)
-        else:
+        if gain in first:
             names.append(f"xs{first[gain]}")
             first[gain] += 1
+        else:
+            names.append(None)
     return names
+
+
+def reserved_band(cells):
+    """Height of the band kept beside each row for the next revision's devices, laid side by side."""
+    sizes = []
+    for name, (_, _, count) in RESERVED.items():
+        (x0, y0), (x1, y1) = cells[name].bounding_box()
+        sizes += [(x1 - x0, y1 - y0)] * count
+    width = sum(w for w, h in sizes) + RESERVED_GAP * (len(sizes) + 1)
+    rows = math.ceil(width / PITCH)
+    return rows * (max(h for w, h in sizes) + RESERVED_GAP) + RESERVED_GAP, width, rows
 
 
 # CORE
 def main():
-    d = Drawing({name: Device(name, cell) for name, cell in make_cells().items() if name in DEVICES})
-    gains = [None] + [GAIN_PIN[group] for group in ORDER] + [None]
-    inputs = [segment(d, index * PITCH, gain, name) for index, (gain, name) in enumerate(zip(gains, instance_names(gains)))][1]
-    end = SEGMENTS * PITCH
-    centre = end / 2
-    (left, left_gap, tap_y), (right, right_gap, _) = (load_half(d, centre, side) for side in (-1, 1))
+    cells = make_cells()
+    devices = {name: Device(name, cells[name]) for name in DEVICES}
+    reserve, reserve_width, reserve_rows = reserved_band(cells)
+    band = ROW_TOP + reserve + 1.5
+    top = band + BAND_HEIGHT + reserve + ROW_TOP
+    d = Drawing(devices)
+    mirrors = {"bottom": lambda y: y, "top": lambda y: top - y}
 
-    # TRACKS
-    for net, y in TRACKS.items():
-        if net in LOCAL:
-            for index in range(1, SEGMENTS - 1):
-                d.track(index * PITCH + 0.3, (index + 1) * PITCH - 0.3, y)
-        elif net in SHORT:
-            xs = [x for x, y0, y1 in d.stubs if abs(y0 - y) < 1e-6 or abs(y1 - y) < 1e-6]
-            d.track(min(xs) - 0.5, max(xs) + 0.5, y)
-            d.label(net, "m4", min(xs), y)
-        else:
-            d.track(0, end, y)
-            d.label(net, "m4", 0.4, y)
-    d.track(left_gap - 0.3, right_gap + 0.3, BAND_TRACKS["vgp"])
-    d.label("vgp", "m4", left_gap, BAND_TRACKS["vgp"])
-    d.track(left - 1.5, right + 1.5, BAND_TRACKS["vbk"])
-    d.label("vbk", "m4", left - 1.0, BAND_TRACKS["vbk"])
-    d.label("tap", "m2", centre, tap_y)
-    for net, y in inputs.items():
-        d.label(net, "m2", PITCH, y)
+    # SEGMENTS
+    order = [(row, index, gain) for row, gains in ROWS.items() for index, gain in enumerate(gains)]
+    for (row, index, gain), name in zip(order, instance_names([gain for _, _, gain in order])):
+        cell = Drawing(devices, f"segment_{row}_{index}")
+        segment(cell, None if gain == "dummy" else gain, name, inner=gain == "dummy")
+        if row == "bottom":
+            d.blocked += [column_x(index) + x for x, y0, y1 in cell.stubs if y1 > TRACKS["g3"]]
+        origin = (column_x(index), mirrors[row](0))
+        d.cell.add(gdstk.Reference(cell.cell, origin, x_reflection=row == "top"))
+
+    # SPINE
+    # The row's lines cross the gap at the centre. inn rises through a gap in the inp trunk,
+    # which passes under it on m4.
+    left, right = column_x(COLUMNS // 2) - SPINE, column_x(COLUMNS // 2)
+    for row, y in mirrors.items():
+        for net in GLOBAL:
+            d.rect("m4", left, y(TRACKS[net] - TRACK / 2), right, y(TRACKS[net] + TRACK / 2))
+        for y0, y1 in VSS_TRACKS + [SHIELD]:
+            d.rect("m4", left, y(y0), right, y(y1))
+        for net in ("xp", "xn"):
+            d.rect("m4", left, y(TRACKS[net] - OUTPUT_WIDTH / 2), right, y(TRACKS[net] + OUTPUT_WIDTH / 2))
+        for y0, y1 in (VSS_STRAP, TRUNKS["inn"]):
+            d.rect("m5", left, y(y0), right, y(y1))
+        y0, y1 = TRUNKS["inp"]
+        d.rect("m5", left, y(y0), CENTRE - 2.45, y(y1))
+        d.rect("m5", CENTRE + 2.45, y(y0), right, y(y1))
+        d.rect("m4", CENTRE - 3.8, y(y0), CENTRE + 3.8, y(y1))
+        for x in (CENTRE - 3.2, CENTRE + 3.2):
+            d.via4(x, y((y0 + y1) / 2))
+        d.rect("m2", left, y(VBN - STRAP / 2), right, y(VBN + STRAP / 2))
+
+    # LOAD
+    halves = {side: load_half(d, CENTRE, side, band) for side in (-1, 1)}
+    degeneration_ring, band_tracks, _, _ = band_rows(band)
+    d.track(halves[-1]["gap"] - 0.3, halves[1]["gap"] + 0.3, band_tracks["vgp"])
+    d.label("vgp", "m4", halves[-1]["gap"], band_tracks["vgp"])
+    d.track(halves[-1]["outer"] - 1.5, halves[1]["outer"] + 1.5, band_tracks["vbk"])
+    d.label("vbk", "m4", halves[-1]["outer"] - 1.0, band_tracks["vbk"])
+    d.label("tap", "m2", CENTRE, halves[-1]["tap"])
+    d.track(halves[-1]["supply"][0], halves[1]["supply"][1], band_tracks["vdd"], VDD_WIDTH)
+    d.label("vdd", "m4", CENTRE, band_tracks["vdd"])
+
+    # OUTPUTS
+    # Each output's risers join the two rows' tracks over its resistor end, the sense point.
+    for side, net in ((-1, "xp"), (1, "xn")):
+        x, y = halves[side]["sense"]
+        low, high = TRACKS[net] - OUTPUT_WIDTH / 2, top - TRACKS[net] + OUTPUT_WIDTH / 2
+        d.rect("m5", x - RISER / 2, low, x + RISER / 2, high)
+        for track in (TRACKS[net], top - TRACKS[net]):
+            for step in (-1.6, 0.0, 1.6):
+                for offset in (-0.8, 0.8):
+                    d.via4(x + offset, track + step)
+        d.label(net, "m3", x, y - 1.0)
+
+    # INPUTS
+    for net, x in INPUT_RISERS.items():
+        d.rect("m5", x - 0.8, TRUNKS[net][0], x + 0.8, top - TRUNKS[net][0])
+        d.label(net, "m5", x, band + 13.0)
+
+    # ROW ENDS
+    # Every line that the rows share rises between them at both ends, beside the inner edge of the end dummies.
+    for index, net in enumerate(GLOBAL + ["vbn"]):
+        x = PITCH - 1.2 - 0.7 * index
+        layer = "m2" if net == "vbn" else "m4"
+        height = VBN if net == "vbn" else TRACKS[net]
+        for column, edge in ((x, PITCH), (END - x, END - PITCH)):
+            d.stub(column, height, top - height, top=layer, bottom=layer)
+            for y in (height, top - height):
+                if net == "vbn":
+                    d.strap(min(column, edge), max(column, edge), y)
+                else:
+                    d.track(min(column, edge) - 0.3 * (column < edge), max(column, edge) + 0.3 * (column > edge), y)
+        d.label(net, layer, PITCH - 0.3, height)
 
     # GROUND
-    for y0, y1 in VSS_TRACKS:
-        d.rect("m4", 0, y0, end, y1)
-    d.track(0, end, BAND_TRACKS["vss"])
-    d.label("vss", "m4", 0.4, TAIL_RING)
-    for index in range(SEGMENTS + 1):
-        x = min(index * PITCH + 1.0, end - 1.0)
-        d.stub(x, TAIL_RING, CASCODE_RING, bottom="m4")
-    for x in (2.5, end - 2.5):
-        d.stub(x, CASCODE_RING, BAND_TRACKS["vss"], bottom="m4")
+    # Bars at both ends join the rows' vss straps and tracks; the port sits on the tails' strap.
+    for x0, x1 in ((-BAR, 0.0), (END, END + BAR)):
+        d.rect("m4", x0, 0.0, x1, top)
+        for y in mirrors.values():
+            d.rect("m5", x0, y(VSS_STRAP[0]), x1, y(VSS_STRAP[1]))
+            for step in (-0.8, 0.8):
+                d.via4((x0 + x1) / 2, y(sum(VSS_STRAP) / 2 + step))
+    d.rect("m4", -BAR, band_tracks["vss"] - TRACK / 2, END + BAR, band_tracks["vss"] + TRACK / 2)
+    d.label("vss", "m5", CENTRE, sum(VSS_STRAP) / 2)
 
     library = gdstk.Library("core", unit=1e-6, precision=5e-9)
     library.add(d.cell.flatten())
     library.write_gds(str(OUT / "core.gds"))
+    print(f"core: {END + 2 * BAR:.1f} um by {top:.1f} um; reserved band {reserve:.1f} um high "
+          f"({reserve_rows} row, {reserve_width:.1f} um of cells a segment)")
 
 
 if __name__ == "__main__":
