@@ -5,6 +5,8 @@ import subprocess
 
 import gdstk
 
+import budget
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds"
 
@@ -53,7 +55,7 @@ RESERVED_GAP = 1.5  # between reserved cells, and the n-well margin
 # about the centre of the core, so its centroid is the core's in both directions. g0 cannot share
 # that point, so it sits next to the centre opposite an inner dummy.
 PITCH = 70.0  # segment pitch
-SPINE = 10.0  # gap at the centre of each row, for the input risers and the trunk bridge
+SPINE = 32.0  # gap at the centre of each row, for the vss and input risers and the trunk bridges
 ROWS = {
     "bottom": [None, "g3", "g2", "g3", "g1", "g0", "g3", "g2", "g3", None],
     "top": [None, "g3", "g2", "g3", "dummy", "g1", "g3", "g2", "g3", None],
@@ -325,12 +327,19 @@ LOCAL = {"goff", "gon", "gb", "sn", "pon", "poff", "pb"}  # tracks that stay wit
 GLOBAL = ["vdd", "vcas", "g0", "g1", "g2", "g3"]  # tracks joined between the rows at both ends
 OUTPUT_WIDTH = 6.0  # xp and xn tracks
 ROW_TOP = 53.0  # top of the xn track
-VSS_STRAP = (0.0, 5.2)  # m5 over the tails
-TRUNKS = {"inn": (6.8, 9.6), "inp": (11.2, 14.0)}  # m5 input trunks over the tails
-FEED = {"inn": -0.7, "inp": 0.85}  # trunk drops beside the segment's centre, between the cascode drains
+VSS_STRAP = (-4.0, 5.2)  # m5 over the tails and beyond the row's edge
+TRUNKS = {"inn": (6.8, 10.6), "inp": (12.2, 16.0)}  # m5 input trunks over the tails
+FEED = {"inn": (-0.5, (-0.4, 0.0, 0.4)), "inp": (0.85, (-0.8, -0.4, 0.0))}  # drop beside the centre, via2s along the strap
+DROP_VIAS = (15.2, 15.8, 16.4, 17.0)  # via3s down each drop, under the pair's drain straps
 RISER = 3.4  # m5 risers of xp and xn
-INPUT_RISERS = {"inp": CENTRE - 10.0, "inn": CENTRE}
-BAR = 3.0  # m4 vss bars at the core's ends
+OUTPUT_RISERS = {"xp": CENTRE - 17.2, "xn": CENTRE + 17.2}
+INPUT_WIDTH = 3.2  # m5 input risers
+INPUT_RISERS = {"inp": CENTRE - 11.5, "inn": CENTRE + 11.5}
+VSS_RISER = 16.0  # m5 from the bottom row's vss strap to the top row's, on the centre line
+OVERLAY_WIDTH = 5.1  # m5 over each output track, 1.6 um apart
+OVERLAY = 20.6
+OVERLAY_VIA_PITCH = 5.0  # m5 doubles the output tracks beyond this distance from the centre, clear of the risers
+BAR = 5.0  # m4 and m5 vss bars at the core's ends
 INNER_VBN = 12.0  # vbn's height through the inner dummy, whose own tail gate is on vss
 
 # CASCODE GATE DRIVER
@@ -538,42 +547,53 @@ def segment(d, gain=None, instance=None, inner=False):
         d.name(prefix + "xdrv/" + net, "m4", centre, TRACKS[net])
 
     # INPUT FEED
-    # inp leaves its strap on m3, because a via3 there would sit too close to the vss track above.
-    x = centre + FEED["inn"]
-    d.stack(x, inputs["inn"])
-    trunk = sum(TRUNKS["inn"]) / 2
-    d.rect("m4", x - 0.165, trunk, x + 0.165, inputs["inn"])
-    d.via4(x, trunk)
-    x = centre + FEED["inp"]
-    low = inputs["inn"] - 0.9
-    d.via2(x, inputs["inp"])
-    d.rect("m3", x - STUB / 2, low, x + STUB / 2, inputs["inp"])
-    d.via3(x, low)
-    trunk = sum(TRUNKS["inp"]) / 2
-    d.rect("m4", x - 0.165, trunk, x + 0.165, low)
-    d.via4(x, trunk)
-    input_runs(d, inputs)
+    # Each strap drops on m3 beside the segment's centre, with via2s along the strap and via3s down
+    # the drop, then on m4 to its trunk. No via3 sits at the straps, which are too close to the vss track.
+    d.feed = {}
+    for net, (offset, steps) in FEED.items():
+        x, y = centre + offset, inputs[net]
+        for step in steps:
+            d.via2(x + step, y)
+        d.rect("m3", x + min(steps) - STUB / 2, y - STUB / 2, x + max(steps) + STUB / 2, y + STUB / 2)
+        d.rect("m3", x - STUB / 2, DROP_VIAS[0] - 0.2, x + STUB / 2, y)
+        for via in DROP_VIAS:
+            d.via3(x, via)
+        trunk = sum(TRUNKS[net]) / 2
+        d.rect("m4", x - 0.165, trunk, x + 0.165, DROP_VIAS[-1])
+        d.via4(x, trunk)
+        middle = sum(DROP_VIAS) / len(DROP_VIAS)
+        d.feed[net] = dict(via2=len(steps), m3=y - middle, via3=len(DROP_VIAS), m4=middle - trunk)
+    for net, (strap, run) in input_runs(d, inputs).items():
+        d.feed[net].update(strap=strap, run=run)
+    d.feed["inn"]["taps"] = (0.0, d.feed["inn"]["strap"] / 2)  # ABBA: inn's fingers fill the middle half
+    d.feed["inp"]["taps"] = (d.feed["inn"]["strap"] / 2, d.feed["inp"]["strap"] / 2)
     row_pieces(d, gain, inner)
 
 
 def input_runs(d, inputs):
-    """m3 over each input strap wherever no other m3 crosses it, stitched down with via2s."""
+    """m3 over each input strap wherever no other m3 crosses it, stitched down with via2s.
+    Returns each strap's length and the length of m3 beside it."""
     others = [p.bounding_box() for p in d.cell.polygons if (p.layer, p.datatype) == LAYER["m3"]]
+    lengths = {}
     for net, y in inputs.items():
         straps = [p.bounding_box() for p in d.cell.polygons if (p.layer, p.datatype) == LAYER["m2"]
                   and abs((p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2 - y) < 0.01
                   and p.bounding_box()[1][0] - p.bounding_box()[0][0] > 20]
         (x0, _), (x1, _) = straps[0]
         blocked = sorted((b[0][0] - 0.5, b[1][0] + 0.5) for b in others
-                         if b[0][1] < y + 0.5 and b[1][1] > y - 0.5)
+                         if b[0][1] < y + 0.5 and b[1][1] > y - 0.5 and b[1][0] > x0 and b[0][0] < x1)
         start = x0 + 0.3
+        run = 0.0
         for low, high in blocked + [(x1 - 0.3, x1 - 0.3)]:
             if low - start > 1.0:
                 d.rect("m3", start, y - STUB / 2, low, y + STUB / 2)
+                run += low - start
                 count = int((low - start - 0.4) / 2.0) + 1
                 for index in range(count):
                     d.via2(start + 0.2 + index * (low - start - 0.4) / max(count - 1, 1), y)
             start = max(start, high)
+        lengths[net] = (x1 - x0, run)
+    return lengths
 
 
 def row_pieces(d, gain, inner):
@@ -606,9 +626,9 @@ def row_pieces(d, gain, inner):
 # Mirrored about the row's centre line: the xp half on the left, the xn half on the right.
 SENSE_WIDTH = 3.0  # m3 from each resistor end down to its output track
 SENSE_VIAS = (-1.0, 0.0, 1.0)
-DEGENERATION_VIAS = (-1.5, -0.5, 0.5, 1.5)
+DEGENERATION_VIAS = (-2.0, -1.2, -0.4, 0.4, 1.2, 2.0)
 BAND_HEIGHT = 27.75  # from the band's ring line to the top of its vss track, with the gap to the row above
-VDD_WIDTH = 4.0  # the band's vdd track, which carries both halves' current
+VDD_WIDTH = 5.8  # the band's vdd track, which carries both halves' current, between the ring and vgp tracks
 
 
 def boundary(x, side):
@@ -694,7 +714,7 @@ def load_half(d, centre, side, band):
     d.stub(outer(pfet) - side * 1.0, band, band_tracks["vdd"], bottom="m4")
 
     # DEGENERATION
-    ends = []
+    ends, units = [], []
     for index in range(2):
         position = outer(pfet) - side * (3.0 + index * (widths["degeneration"] + 3.0))
         unit = d.place("degeneration", position - (0 if side < 0 else widths["degeneration"]), degeneration_ring, mirror)
@@ -706,8 +726,9 @@ def load_half(d, centre, side, band):
             d.stub(middle + step, load_rows["source"], (low[1] + low[3]) / 2, top="m2")
             d.via1(middle + step, band_tracks["vdd"])
             d.stack(middle + step, band_tracks["vdd"])
-        unit.ring_vias([unit.left() + 1.0, unit.right() - 1.0])
+        unit.ring_vias([unit.left() + 0.5, unit.right() - 0.5])  # clear of the outer drops
         ends += [unit.left(), unit.right()]
+        units.append(middle)
     rings = ends + [outer(pfet) + side * 2.0]
     d.track(min(rings), max(rings), degeneration_ring)
     d.stub(outer(pfet) + side * 1.5, degeneration_ring, band_tracks["vss"], bottom="m4")
@@ -748,7 +769,7 @@ def load_half(d, centre, side, band):
     d.stub(outer(cascode) + side * 1.0, band, band_tracks["vss"], bottom="m4")
     for x0, x1 in pieces:
         d.track(x0, x1, band)
-    return dict(outer=outer(cascode), gap=gap, tap=tap_y, sense=sense, supply=supply)
+    return dict(outer=outer(cascode), gap=gap, tap=tap_y, sense=sense, supply=supply, units=units)
 
 
 def instance_names(gains):
@@ -776,6 +797,69 @@ def reserved_band(cells):
     return rows * (max(h for w, h in sizes) + RESERVED_GAP) + RESERVED_GAP, width, rows
 
 
+# WIRING BUDGET
+# Currents at full gain and typical bias, for the budget's densities and drops
+TAIL_CURRENT = 254e-6
+LOAD_CURRENT = 2.03e-3  # one load half at code 15
+KEEPER_CURRENT = 150e-6
+
+
+def wiring(active, feed, band, top, halves):
+    """The drawn networks that the wiring budget judges, in um and A."""
+    port = band + 13.0  # input labels on the risers
+    inputs = {}
+    for net, x in INPUT_RISERS.items():
+        trunk = sum(TRUNKS[net]) / 2
+        item = feed[net]
+
+        def drop(kit, item=item):
+            return (kit.cuts("via2", item["via2"]) + kit.wire("m3", item["m3"], STUB) + kit.cuts("via3", item["via3"])
+                    + kit.wire("m4", item["m4"], 0.33) + kit.cuts("via4", 1))
+        inputs[net] = dict(
+            x=x, risers={"bottom": port - trunk, "top": (top - trunk) - port}, riser_width=INPUT_WIDTH,
+            trunk_width=TRUNKS[net][1] - TRUNKS[net][0], segments=active, drop=drop,
+            strap_half=item["strap"] / 2, strap_width=STRAP, run_share=item["run"] / item["strap"], run_width=STUB,
+            taps=item["taps"],
+            fingers=DEVICES["pair"][1]["nf"] // 2)
+    outputs = {}
+    for side, net in ((-1, "xp"), (1, "xn")):
+        x, y = halves[side]["sense"]
+        outputs[net] = dict(
+            sense=x, riser=OUTPUT_RISERS[net], centre=CENTRE, overlay=OVERLAY, overlay_width=OVERLAY_WIDTH,
+            drop_length=y - TRACKS[net], drop_width=SENSE_WIDTH, drop_vias=len(SENSE_VIAS),
+            stub_length=TRACKS[net] - CASCODE_ROWS[net], stub_width=STUB,
+            riser_length=top - 2 * TRACKS[net], riser_width=RISER, riser_vias=6,
+            track_width=OUTPUT_WIDTH, segments=active)
+    strap = sum(VSS_STRAP) / 2
+    ground = dict(
+        strap=[("m5", VSS_STRAP[1] - VSS_STRAP[0]), ("m4", VSS_TRACKS[0][1] - VSS_TRACKS[0][0])],
+        segments=active, ends=(-BAR / 2, END + BAR / 2), tail_current=TAIL_CURRENT,
+        riser=dict(x=CENTRE, width=VSS_RISER, length=top - 2 * strap),
+        bar=[("m4", BAR), ("m5", BAR)], bar_length=top - 2 * strap)
+    units = {}
+    for side, name in ((-1, "left"), (1, "right")):
+        low, high = halves[side]["supply"]
+        units[name] = [(x, LOAD_CURRENT / 2) for x in halves[side]["units"]]
+    supply = dict(port=CENTRE, width=VDD_WIDTH, vias=len(DEGENERATION_VIAS), halves=units)
+    bar = TAIL_CURRENT * len(active["top"]) / 2
+    wires = [
+        ("load vdd track", "m4", VDD_WIDTH, LOAD_CURRENT),
+        ("output track", "m4", OUTPUT_WIDTH, LOAD_CURRENT),
+        ("load drain stub", "m3", STUB, LOAD_CURRENT / 8),
+        ("load source strap", "m2", STRAP, LOAD_CURRENT / 2),
+        ("vss bar", "m5", BAR, bar),
+        ("band vss track", "m4", TRACK, KEEPER_CURRENT),
+    ]
+    cuts = [
+        ("degeneration via1", "via1", len(DEGENERATION_VIAS), LOAD_CURRENT / 2),
+        ("degeneration via2", "via2", len(DEGENERATION_VIAS), LOAD_CURRENT / 2),
+        ("degeneration via3", "via3", len(DEGENERATION_VIAS), LOAD_CURRENT / 2),
+        ("load drain via3", "via3", 8, LOAD_CURRENT),
+        ("tail stack via2", "via2", 4, TAIL_CURRENT),
+    ]
+    return dict(inputs=inputs, outputs=outputs, ground=ground, supply=supply, wires=wires, cuts=cuts)
+
+
 # CORE
 def main():
     cells = make_cells()
@@ -788,9 +872,13 @@ def main():
 
     # SEGMENTS
     order = [(row, index, gain) for row, gains in ROWS.items() for index, gain in enumerate(gains)]
+    active = {row: [] for row in ROWS}
     for (row, index, gain), name in zip(order, instance_names([gain for _, _, gain in order])):
         cell = Drawing(devices, f"segment_{row}_{index}")
         segment(cell, None if gain == "dummy" else gain, name, inner=gain == "dummy")
+        if gain not in (None, "dummy"):
+            active[row].append(column_x(index) + PITCH / 2)
+            feed = cell.feed
         if row == "bottom":
             d.blocked += [column_x(index) + x for x, y0, y1 in cell.stubs if y1 > TRACKS["g3"]]
         origin = (column_x(index), mirrors[row](0))
@@ -807,15 +895,23 @@ def main():
             d.rect("m4", left, y(y0), right, y(y1))
         for net in ("xp", "xn"):
             d.rect("m4", left, y(TRACKS[net] - OUTPUT_WIDTH / 2), right, y(TRACKS[net] + OUTPUT_WIDTH / 2))
-        for y0, y1 in (VSS_STRAP, TRUNKS["inn"]):
-            d.rect("m5", left, y(y0), right, y(y1))
-        y0, y1 = TRUNKS["inp"]
-        d.rect("m5", left, y(y0), CENTRE - 2.45, y(y1))
-        d.rect("m5", CENTRE + 2.45, y(y0), right, y(y1))
-        d.rect("m4", CENTRE - 3.8, y(y0), CENTRE + 3.8, y(y1))
-        for x in (CENTRE - 3.2, CENTRE + 3.2):
-            d.via4(x, y((y0 + y1) / 2))
+        d.rect("m5", left, y(VSS_STRAP[0]), right, y(VSS_STRAP[1]))
+        clear = VSS_RISER / 2 + 1.6
+        gaps = {"inn": (CENTRE - clear, CENTRE + clear), "inp": (CENTRE - clear, INPUT_RISERS["inn"] + INPUT_WIDTH / 2 + 1.6)}
+        for net, (low, high) in gaps.items():
+            y0, y1 = TRUNKS[net]
+            d.rect("m5", left, y(y0), low, y(y1))
+            d.rect("m5", high, y(y0), right, y(y1))
+            d.rect("m4", low - 1.35, y(y0), high + 1.35, y(y1))
+            for x in (low - 0.75, high + 0.75):
+                d.via4(x, y((y0 + y1) / 2))
         d.rect("m2", left, y(VBN - STRAP / 2), right, y(VBN + STRAP / 2))
+        for net in ("xp", "xn"):
+            low, high = TRACKS[net] - OUTPUT_WIDTH / 2, TRACKS[net] - OUTPUT_WIDTH / 2 + OVERLAY_WIDTH
+            for x0, x1 in ((column_x(1), CENTRE - OVERLAY), (CENTRE + OVERLAY, column_x(COLUMNS - 2) + PITCH)):
+                d.rect("m5", x0, y(low), x1, y(high))
+                count = d.via4_row(x0, x1, y((low + high) / 2), pitch=OVERLAY_VIA_PITCH)
+        overlay_vias = count
 
     # LOAD
     halves = {side: load_half(d, CENTRE, side, band) for side in (-1, 1)}
@@ -825,24 +921,25 @@ def main():
     d.track(halves[-1]["outer"] - 1.5, halves[1]["outer"] + 1.5, band_tracks["vbk"])
     d.label("vbk", "m4", halves[-1]["outer"] - 1.0, band_tracks["vbk"])
     d.label("tap", "m2", CENTRE, halves[-1]["tap"])
-    d.track(halves[-1]["supply"][0], halves[1]["supply"][1], band_tracks["vdd"], VDD_WIDTH)
+    d.rect("m4", halves[-1]["supply"][0], degeneration_ring + 0.6, halves[1]["supply"][1], degeneration_ring + 0.6 + VDD_WIDTH)
     d.label("vdd", "m4", CENTRE, band_tracks["vdd"])
 
     # OUTPUTS
     # Each output's risers join the two rows' tracks over its resistor end, the sense point.
     for side, net in ((-1, "xp"), (1, "xn")):
-        x, y = halves[side]["sense"]
+        x = OUTPUT_RISERS[net]
         low, high = TRACKS[net] - OUTPUT_WIDTH / 2, top - TRACKS[net] + OUTPUT_WIDTH / 2
         d.rect("m5", x - RISER / 2, low, x + RISER / 2, high)
         for track in (TRACKS[net], top - TRACKS[net]):
             for step in (-1.6, 0.0, 1.6):
                 for offset in (-0.8, 0.8):
                     d.via4(x + offset, track + step)
+        x, y = halves[side]["sense"]
         d.label(net, "m3", x, y - 1.0)
 
     # INPUTS
     for net, x in INPUT_RISERS.items():
-        d.rect("m5", x - 0.8, TRUNKS[net][0], x + 0.8, top - TRUNKS[net][0])
+        d.rect("m5", x - INPUT_WIDTH / 2, TRUNKS[net][0], x + INPUT_WIDTH / 2, top - TRUNKS[net][0])
         d.label(net, "m5", x, band + 13.0)
 
     # ROW ENDS
@@ -861,19 +958,27 @@ def main():
         d.label(net, layer, PITCH - 0.3, height)
 
     # GROUND
-    # Bars at both ends join the rows' vss straps and tracks; the port sits on the tails' strap.
+    # The tails' straps meet on the centre line, where the port sits halfway between the rows,
+    # and bars join them at both ends.
+    d.rect("m5", CENTRE - VSS_RISER / 2, VSS_STRAP[0], CENTRE + VSS_RISER / 2, top - VSS_STRAP[0])
+    d.label("vss", "m5", CENTRE, top / 2)
     for x0, x1 in ((-BAR, 0.0), (END, END + BAR)):
         d.rect("m4", x0, 0.0, x1, top)
+        d.rect("m5", x0, VSS_STRAP[0], x1, top - VSS_STRAP[0])
         for y in mirrors.values():
-            d.rect("m5", x0, y(VSS_STRAP[0]), x1, y(VSS_STRAP[1]))
-            for step in (-0.8, 0.8):
+            for step in (-2.4, -0.8, 0.8, 2.4):
                 d.via4((x0 + x1) / 2, y(sum(VSS_STRAP) / 2 + step))
     d.rect("m4", -BAR, band_tracks["vss"] - TRACK / 2, END + BAR, band_tracks["vss"] + TRACK / 2)
-    d.label("vss", "m5", CENTRE, sum(VSS_STRAP) / 2)
 
     library = gdstk.Library("core", unit=1e-6, precision=5e-9)
     library.add(d.cell.flatten())
     library.write_gds(str(OUT / "core.gds"))
+
+    # WIRING BUDGET
+    kit = budget.read_kit(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    result, worst = budget.figures(wiring(active, feed, band, top, halves), kit)
+    for line in budget.report(result, worst):
+        print(line)
     print(f"core: {END + 2 * BAR:.1f} um by {top:.1f} um; reserved band {reserve:.1f} um high "
           f"({reserve_rows} row, {reserve_width:.1f} um of cells a segment)")
 
