@@ -109,3 +109,24 @@ model-steps: layout
 	$(PYTHON) model/mismatch.py --measure 30 --out build/records/segment_spread --jobs $(JOBS)
 	$(PYTHON) model/mismatch.py --model build/records/model/spec/model/typical/model.json \
 		--spread build/records/segment_spread --draws $(MODEL_DRAWS) --seed 1
+
+# RC RECORD
+# The core's wiring resistance put back (signoff/records/rc.toml), for the wiring budget of the
+# layout. Too long for CI: one rc noise run took 27 minutes on one thread on the one-row core.
+# Like make records, it reads the drawn core as it stands.
+.PHONY: records-rc
+
+RC_CONFIG := signoff/records/rc.toml
+RC_JOBS ?= 2
+
+records-rc: setup
+	@test -f build/gds/core.gds || { echo "records-rc: build/gds/core.gds is missing, so run make layout first" >&2; exit 1; }
+	mkdir -p build/records/rc
+	for bench in noise gain steps; do \
+		$(SIGNOFF) sim $(RC_CONFIG) $$bench --corner typical,slow_hot -j $(RC_JOBS) \
+			--out build/records/rc/$$bench > build/records/rc/$$bench.log || { cat build/records/rc/$$bench.log; exit 1; }; \
+	done
+	$(SIGNOFF) sim $(RC_CONFIG) noise --corner fast_hot -j 1 \
+		--out build/records/rc/noise_fast_hot > build/records/rc/noise_fast_hot.log || { cat build/records/rc/noise_fast_hot.log; exit 1; }
+	@grep -hE "^(noise|gain|steps) " build/records/rc/noise.log build/records/rc/gain.log \
+		build/records/rc/steps.log build/records/rc/noise_fast_hot.log

@@ -628,7 +628,7 @@ SENSE_WIDTH = 3.0  # m3 from each resistor end down to its output track
 SENSE_VIAS = (-1.0, 0.0, 1.0)
 DEGENERATION_VIAS = (-2.0, -1.2, -0.4, 0.4, 1.2, 2.0)
 BAND_HEIGHT = 27.75  # from the band's ring line to the top of its vss track, with the gap to the row above
-VDD_WIDTH = 5.8  # the band's vdd track, which carries both halves' current, between the ring and vgp tracks
+VDD_WIDTH = 5.6  # the band's vdd track, which carries both halves' current, between the ring and vgp tracks
 
 
 def boundary(x, side):
@@ -921,7 +921,7 @@ def main():
     d.track(halves[-1]["outer"] - 1.5, halves[1]["outer"] + 1.5, band_tracks["vbk"])
     d.label("vbk", "m4", halves[-1]["outer"] - 1.0, band_tracks["vbk"])
     d.label("tap", "m2", CENTRE, halves[-1]["tap"])
-    d.rect("m4", halves[-1]["supply"][0], degeneration_ring + 0.6, halves[1]["supply"][1], degeneration_ring + 0.6 + VDD_WIDTH)
+    d.rect("m4", halves[-1]["supply"][0], degeneration_ring + 0.7, halves[1]["supply"][1], degeneration_ring + 0.7 + VDD_WIDTH)
     d.label("vdd", "m4", CENTRE, band_tracks["vdd"])
 
     # OUTPUTS
