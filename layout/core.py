@@ -318,7 +318,7 @@ RAMP_Y = 3.3  # bottom of the ramp capacitors, beside the tail
 RAMP_EXITS = (17.5, 18.5)  # m4 from the top and bottom plates, 1.34 um clear of the capacitor for m3
 TRACKS = {
     "vdd": 24.4, "goff": 29.6, "gon": 30.4, "gb": 31.2, "sn": 32.0, "pon": 32.8, "poff": 33.6, "pb": 34.4,
-    "vcas": 35.2, "g0": 36.0, "g1": 36.8, "g2": 37.6, "g3": 38.4, "xp": 43.3, "xn": 50.0,
+    "vcas": 35.2, "g0": 25.2, "g1": 26.0, "g2": 26.8, "g3": 27.6, "xp": 43.3, "xn": 50.0,
 }
 INPUT_SPACING = 1.2  # between the two input straps, whose coupling counts twice
 VSS_TRACKS = [(0.5, 2.8), (19.35, 19.85)]
@@ -880,7 +880,7 @@ def main():
             active[row].append(column_x(index) + PITCH / 2)
             feed = cell.feed
         if row == "bottom":
-            d.blocked += [column_x(index) + x for x, y0, y1 in cell.stubs if y1 > TRACKS["g3"]]
+            d.blocked += [column_x(index) + x for x, y0, y1 in cell.stubs if y1 > TRACKS["vcas"]]
         origin = (column_x(index), mirrors[row](0))
         d.cell.add(gdstk.Reference(cell.cell, origin, x_reflection=row == "top"))
 
@@ -979,7 +979,8 @@ def main():
     result, worst = budget.figures(wiring(active, feed, band, top, halves), kit)
     for line in budget.report(result, worst):
         print(line)
-    print(f"core: {END + 2 * BAR:.1f} um by {top:.1f} um; reserved band {reserve:.1f} um high "
+    (x0, y0), (x1, y1) = d.cell.bounding_box()
+    print(f"core: {x1 - x0:.1f} um by {y1 - y0:.1f} um; reserved band {reserve:.1f} um high "
           f"({reserve_rows} row, {reserve_width:.1f} um of cells a segment)")
 
 

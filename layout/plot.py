@@ -19,6 +19,7 @@ LAYERS = [
     ((69, 20), "met2", "#ff7f0e"),
     ((70, 20), "met3", "#9467bd"),
     ((71, 20), "met4", "#17becf"),
+    ((72, 20), "met5", "#e377c2"),
     ((89, 44), "capm", "#8c564b"),
 ]
 
@@ -44,13 +45,13 @@ def main():
     cell = gdstk.read_gds(str(ROOT / "build/gds/core.gds")).top_level()[0]
     (x0, y0), (x1, y1) = cell.bounding_box()
     centre = (x0 + x1) / 2
-    figure, (whole, detail) = plt.subplots(2, 1, figsize=(9, 6.5), gridspec_kw={"height_ratios": [1, 3]})
+    figure, (whole, detail) = plt.subplots(2, 1, figsize=(9, 7.5), gridspec_kw={"height_ratios": [1, 1.6]})
     draw(whole, cell)
-    whole.set_title("core: seventeen segments, dummies at the ends, the load over the centre", fontsize=8)
-    draw(detail, cell, ((centre - 135, y0), (centre + 5, y1)))
-    detail.set_title("left of the centre line: a g3 segment, half the g0 segment and the xp half of the load", fontsize=8)
+    whole.set_title("core: two rows of segments about the load, dummies at the row ends, top row mirrored", fontsize=8)
+    draw(detail, cell, ((centre - 90, y0), (centre + 90, y1)))
+    detail.set_title("centre: vss riser with the input risers beside it, xp and xn risers, the gain resistor between them", fontsize=8)
     detail.set_xlabel("um", fontsize=7)
-    detail.legend(loc="upper left", fontsize=6, ncol=9, framealpha=0.8)
+    detail.legend(loc="upper center", bbox_to_anchor=(0.5, -0.09), fontsize=6, ncol=10, framealpha=0.8)
     figure.tight_layout()
     out = ROOT / "doc/core_layout.png"
     figure.savefig(out, dpi=110)
