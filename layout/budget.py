@@ -191,14 +191,8 @@ def output_figures(geometry, kit):
     """Largest resistance from a segment's cascode drain to its output's sense point."""
     worst = 0.0
     for net, line in geometry["outputs"].items():
-        m4 = 1 / kit.wire("m4", 1.0, line["track_width"])
-        both = m4 + 1 / kit.wire("m5", 1.0, line["overlay_width"])
-
         def track(a, b):
-            """Track resistance between two x positions, doubled by m5 beyond the overlay's edge."""
-            low, high = sorted((a, b))
-            inner = max(0.0, min(high, line["centre"] + line["overlay"]) - max(low, line["centre"] - line["overlay"]))
-            return inner / m4 + (high - low - inner) / both
+            return kit.wire("m4", abs(a - b), line["track_width"])
 
         drop = kit.wire("m3", line["drop_length"], line["drop_width"]) + kit.cuts("via3", line["drop_vias"])
         stub = (kit.cuts("via1", 1) + kit.cuts("via2", 1) + kit.wire("m3", line["stub_length"], line["stub_width"])

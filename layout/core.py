@@ -318,15 +318,14 @@ RAMP_Y = 3.3  # bottom of the ramp capacitors, beside the tail
 RAMP_EXITS = (17.5, 18.5)  # m4 from the top and bottom plates, 1.34 um clear of the capacitor for m3
 TRACKS = {
     "vdd": 24.4, "goff": 29.6, "gon": 30.4, "gb": 31.2, "sn": 32.0, "pon": 32.8, "poff": 33.6, "pb": 34.4,
-    "vcas": 35.2, "g0": 25.2, "g1": 26.0, "g2": 26.8, "g3": 27.6, "xp": 43.3, "xn": 50.0,
+    "vcas": 35.2, "g0": 25.2, "g1": 26.0, "g2": 26.8, "g3": 27.6, "xp": 42.0, "xn": 49.0,
 }
 INPUT_SPACING = 1.2  # between the two input straps, whose coupling counts twice
 VSS_TRACKS = [(0.5, 2.8), (19.35, 19.85)]
-SHIELD = (39.2, 39.8)  # vss between the pin lines and the outputs
 LOCAL = {"goff", "gon", "gb", "sn", "pon", "poff", "pb"}  # tracks that stay within their segment
 GLOBAL = ["vdd", "vcas", "g0", "g1", "g2", "g3"]  # tracks joined between the rows at both ends
-OUTPUT_WIDTH = 6.0  # xp and xn tracks
-ROW_TOP = 53.0  # top of the xn track
+OUTPUT_WIDTH = 1.0  # xp and xn tracks, narrow and 6 um apart, because their capacitance sets the bandwidth
+ROW_TOP = 50.0  # top of the xn track
 VSS_STRAP = (-4.0, 5.2)  # m5 over the tails and beyond the row's edge
 TRUNKS = {"inn": (6.8, 10.6), "inp": (12.2, 16.0)}  # m5 input trunks over the tails
 FEED = {"inn": (-0.5, (-0.4, 0.0, 0.4)), "inp": (0.85, (-0.8, -0.4, 0.0))}  # drop beside the centre, via2s along the strap
@@ -336,9 +335,6 @@ OUTPUT_RISERS = {"xp": CENTRE - 17.2, "xn": CENTRE + 17.2}
 INPUT_WIDTH = 3.2  # m5 input risers
 INPUT_RISERS = {"inp": CENTRE - 11.5, "inn": CENTRE + 11.5}
 VSS_RISER = 16.0  # m5 from the bottom row's vss strap to the top row's, on the centre line
-OVERLAY_WIDTH = 5.1  # m5 over each output track, 1.6 um apart
-OVERLAY = 20.6
-OVERLAY_VIA_PITCH = 5.0  # m5 doubles the output tracks beyond this distance from the centre, clear of the risers
 BAR = 5.0  # m4 and m5 vss bars at the core's ends
 INNER_VBN = 12.0  # vbn's height through the inner dummy, whose own tail gate is on vss
 
@@ -599,7 +595,7 @@ def input_runs(d, inputs):
 def row_pieces(d, gain, inner):
     """The row's lines across one pitch, so that abutting segments join them."""
     dummy = gain is None
-    for y0, y1 in VSS_TRACKS + [SHIELD]:
+    for y0, y1 in VSS_TRACKS:
         d.rect("m4", 0, y0, PITCH, y1)
     d.rect("m5", 0, VSS_STRAP[0], PITCH, VSS_STRAP[1])
     d.via4_row(2.0, PITCH - 2.0, sum(VSS_TRACKS[0]) / 2, pitch=4.0)
@@ -825,10 +821,10 @@ def wiring(active, feed, band, top, halves):
     for side, net in ((-1, "xp"), (1, "xn")):
         x, y = halves[side]["sense"]
         outputs[net] = dict(
-            sense=x, riser=OUTPUT_RISERS[net], centre=CENTRE, overlay=OVERLAY, overlay_width=OVERLAY_WIDTH,
+            sense=x, riser=OUTPUT_RISERS[net],
             drop_length=y - TRACKS[net], drop_width=SENSE_WIDTH, drop_vias=len(SENSE_VIAS),
             stub_length=TRACKS[net] - CASCODE_ROWS[net], stub_width=STUB,
-            riser_length=top - 2 * TRACKS[net], riser_width=RISER, riser_vias=6,
+            riser_length=top - 2 * TRACKS[net], riser_width=RISER, riser_vias=2,
             track_width=OUTPUT_WIDTH, segments=active)
     strap = sum(VSS_STRAP) / 2
     ground = dict(
@@ -891,7 +887,7 @@ def main():
     for row, y in mirrors.items():
         for net in GLOBAL:
             d.rect("m4", left, y(TRACKS[net] - TRACK / 2), right, y(TRACKS[net] + TRACK / 2))
-        for y0, y1 in VSS_TRACKS + [SHIELD]:
+        for y0, y1 in VSS_TRACKS:
             d.rect("m4", left, y(y0), right, y(y1))
         for net in ("xp", "xn"):
             d.rect("m4", left, y(TRACKS[net] - OUTPUT_WIDTH / 2), right, y(TRACKS[net] + OUTPUT_WIDTH / 2))
@@ -906,12 +902,6 @@ def main():
             for x in (low - 0.75, high + 0.75):
                 d.via4(x, y((y0 + y1) / 2))
         d.rect("m2", left, y(VBN - STRAP / 2), right, y(VBN + STRAP / 2))
-        for net in ("xp", "xn"):
-            low, high = TRACKS[net] - OUTPUT_WIDTH / 2, TRACKS[net] - OUTPUT_WIDTH / 2 + OVERLAY_WIDTH
-            for x0, x1 in ((column_x(1), CENTRE - OVERLAY), (CENTRE + OVERLAY, column_x(COLUMNS - 2) + PITCH)):
-                d.rect("m5", x0, y(low), x1, y(high))
-                count = d.via4_row(x0, x1, y((low + high) / 2), pitch=OVERLAY_VIA_PITCH)
-        overlay_vias = count
 
     # LOAD
     halves = {side: load_half(d, CENTRE, side, band) for side in (-1, 1)}
@@ -931,9 +921,8 @@ def main():
         low, high = TRACKS[net] - OUTPUT_WIDTH / 2, top - TRACKS[net] + OUTPUT_WIDTH / 2
         d.rect("m5", x - RISER / 2, low, x + RISER / 2, high)
         for track in (TRACKS[net], top - TRACKS[net]):
-            for step in (-1.6, 0.0, 1.6):
-                for offset in (-0.8, 0.8):
-                    d.via4(x + offset, track + step)
+            for offset in (-0.8, 0.8):
+                d.via4(x + offset, track)
         x, y = halves[side]["sense"]
         d.label(net, "m3", x, y - 1.0)
 

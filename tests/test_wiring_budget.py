@@ -111,7 +111,7 @@ def test_input_farthest_gate_picks_the_far_segment_in_either_order():
 
 def output_geometry(bottom, top=()):
     return {"outputs": {"xp": dict(
-        sense=0.0, riser=10.0, centre=0.0, overlay=50.0, overlay_width=4.0,
+        sense=0.0, riser=10.0,
         drop_length=20.0, drop_width=2.0, drop_vias=2, stub_length=10.0, stub_width=0.5,
         riser_length=100.0, riser_width=2.0, riser_vias=4, track_width=4.0,
         segments={"bottom": list(bottom), "top": list(top)})}}
@@ -121,8 +121,7 @@ def test_output_resistance_of_a_known_track():
     kit = flat_kit()
     stub = 2.0 + 2.0 + 0.05 * 20 + 2.0
     drop = 0.05 * 10 + 1.0
-    # 50 um of m4 alone, then 50 um of m4 beside m5 of the same width
-    track = 0.05 * 50 / 4 + 0.05 * 50 / 8
+    track = 0.05 * 100 / 4
     result = budget.output_figures(output_geometry([100.0]), kit)
     assert result["output_ohm"] == pytest.approx(stub + track + drop)
     for order in ([100.0, 20.0], [20.0, 100.0]):
