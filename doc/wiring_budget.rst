@@ -30,7 +30,7 @@ spine on the centre line of each row carries the risers that feed the rows from 
   drop of three via2s, four via3s and a met4 column, and met3 runs beside the met2 gate straps
   wherever no other met3 crosses them. Where a riser crosses the other input's trunk, the trunk
   passes under it on met4.
-- xp and xn are 2 um met4 tracks 5 um apart, narrow because their capacitance sets the bandwidth.
+- xp and xn are 1 um met4 tracks 6 um apart, narrow because their capacitance sets the bandwidth.
   The gain resistor's outer ends, where the output stage senses them, drop to them on 3 um of
   met3, and met5 risers join the two rows' output tracks.
 - The load's vdd is a 5.6 um met4 track over the degeneration resistors, labelled at the centre,
@@ -67,7 +67,7 @@ core``. The figures below are those of the layout at the commit that added this 
      - 11.53 ohm, 9.40 ohm
    * - xp, xn from a cascode drain to the sense point
      - 1 ohm
-     - 25.9 ohm
+     - 34.0 ohm
    * - tail IR rise over the vss port
      - 0.5 mV
      - 0.84 mV (0.37 mV between tails)
@@ -79,12 +79,12 @@ core``. The figures below are those of the layout at the commit that added this 
      - 1.30 (the load sources' met2 source strap)
    * - pin lines to xp against xn
      - within 10 %
-     - 9.6 % (g0, 0.170 fF against 0.186 fF)
+     - 10.0 % (g0, 0.164 fF against 0.180 fF; 9.97 % unrounded)
 
 The farthest inp gate is set by the ABBA pattern, which puts inp's fingers in the outer quarters
-of the gate strap, 15 um beyond the feed. Of the 25.9 ohm from a drain to the sense point, 14.4 ohm
+of the gate strap, 15 um beyond the feed. Of the 34.0 ohm from a drain to the sense point, 14.4 ohm
 is the drain's own drop (one via1, one via2, one via3 and 15.5 um of met3); the tracks, risers and
-sense drops add 11.5 ohm. Note that the drain drop is in series with the cascode's output and does
+sense drops add 19.6 ohm. Note that the drain drop is in series with the cascode's output and does
 not move the sensed voltage. The open figures stand in signoff/pending.
 
 Attempts
@@ -99,9 +99,9 @@ Each figure is from ``python3 layout/core.py`` on the drawing named.
   with the via arrays, 3.8 um trunks and 3.2 um risers.
 - Drain to sense point: 19.1 ohm with 6 um met4 tracks 0.7 um apart and met5 over them, which cost
   too much bandwidth (see Output tracks too heavy for the bandwidth); 25.9 ohm with 2 um tracks 5 um
-  apart. The drain drop was not changed, because the cascode cell leaves room for one via stack on
+  apart; 34.0 ohm with 1 um tracks 6 um apart. The drain drop was not changed, because the cascode cell leaves room for one via stack on
   its drain.
 - Load vdd: 5.42 mV with a 4 um track and four vias a resistor; 3.72 mV with 5.6 um and six.
 - Pin-line coupling: 448 % (g3 6.63 fF to xp against 1.21 fF to xn) with the pin lines beside
   the vss track under xp; 6.9 % with them moved below the local tracks; 9.6 % once the output
-  tracks were narrowed and the vss track under xp taken out.
+  tracks were narrowed to 2 um and the vss track under xp taken out; 9.97 % with 1 um tracks.

@@ -918,7 +918,8 @@ def main():
     # Each output's risers join the two rows' tracks over its resistor end, the sense point.
     for side, net in ((-1, "xp"), (1, "xn")):
         x = OUTPUT_RISERS[net]
-        low, high = TRACKS[net] - OUTPUT_WIDTH / 2, top - TRACKS[net] + OUTPUT_WIDTH / 2
+        reach = max(OUTPUT_WIDTH, 1.42) / 2  # covers the via4s' met5 pads on a narrow track
+        low, high = TRACKS[net] - reach, top - TRACKS[net] + reach
         d.rect("m5", x - RISER / 2, low, x + RISER / 2, high)
         for track in (TRACKS[net], top - TRACKS[net]):
             for offset in (-0.8, 0.8):

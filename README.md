@@ -32,7 +32,8 @@ An off segment steers its tail current to vdd through a second pair of cascodes,
 | output_stage | ip/output_stage.spice | nfet_01v8_lvt pair with res_high_po loads |
 | bias | ip/bias.spice | input common-mode sense, references with held drains, cascoded pfet mirror, vcas loop with 11.6 pF, vcmref at 3/5 of vdd |
 | thovra | ip/thovra.spice | top level |
-| layout | layout/core.py | gdstk script that draws the core from the kit's device cells |
+| layout | layout/core.py | gdstk script that draws the core from the kit's device cells and prints its wiring budget |
+| wiring budget | layout/budget.py | resistance, IR drop, current density and pin-line coupling of the drawn wiring, from the kit's values at 85 C |
 
 ## Ports
 
@@ -105,6 +106,7 @@ Both targets first install the Python packages in requirements.txt (numpy, pytes
 |---|---|
 | `make layout` | draws the core into build/gds/core.gds, placing device cells that Magic's generator writes from layout/cells.tcl |
 | `make plots-layout` | writes doc/core_layout.png from the GDS |
+| `make records-rc` | runs noise, gain and steps at typical and slow_hot and noise at fast_hot with the core's wiring resistance (signoff/records/rc.toml) into build/records/rc |
 | `make sim-all` | runs every bench at typical on the extracted core |
 | `make crossings` | runs every block's shortest bench at the crossing corners of signoff/crossings/thovra.toml, on the schematic |
 | `make tables` | writes the gm/ID tables to build/tables |
