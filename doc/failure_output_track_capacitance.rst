@@ -17,7 +17,32 @@ move the sensed voltage while its capacitance loads it.
 Fix
 ---
 
-The output tracks are 2 um wide and 5 um apart, with no met5 over them. The extraction then gave
-34 fF between xp and xn and 168 fF from xp to vss, and the same bench gave 400.2 MHz to 406.0 MHz.
-Taking out the vss track between the pin lines and xp, which the pin lines no longer need, brought
-xp to vss down to 119 fF (xn to vss 145 fF).
+The output tracks were narrowed in steps, each checked with the same bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - output tracks
+     - xp to xn
+     - xp to vss
+     - lowest bandwidth, slow_hot
+   * - 6 um, 0.7 um apart, met5 over them
+     - 222 fF
+     - 302 fF
+     - 340.9 MHz
+   * - 2 um, 5 um apart
+     - 34 fF
+     - 168 fF
+     - 400.2 MHz
+   * - 2 um, without the vss track between the pin lines and xp
+     - 34 fF
+     - 119 fF
+     - 402.4 MHz
+   * - 1 um, 6 um apart
+     - 27 fF
+     - 110 fF
+     - 405.9 MHz
+
+The drawn core keeps the last. Its margin over 400 MHz is thin. The one-row core's extraction gave
+68 fF from xp to vss, 92 fF from xn to vss and 22 fF between them, so the two-row core still adds
+about 43 fF to vss on each output. That part was not traced to its wires here.
