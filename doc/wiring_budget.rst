@@ -51,7 +51,8 @@ the average-current limits of the sky130_fd_sc_hd technology LEF and the tempera
 of the kit's res_generic and via models, at 85 C. The currents are those of full gain at typical
 (254 uA a tail, 2.03 mA a load side). The pin lines' coupling comes from the extracted netlist,
 ``python3 layout/budget.py build/extracted/core.spice`` after ``signoff extract signoff/core.toml
-core``. The figures below are those of the layout at the commit that added this note.
+core``. The figures below are those of the drawn core at commit c834fd9, from its extracted layout where
+they need capacitance and from its drawn geometry otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +106,14 @@ Each figure is from ``python3 layout/core.py`` on the drawing named.
 - Pin-line coupling: 448 % (g3 6.63 fF to xp against 1.21 fF to xn) with the pin lines beside
   the vss track under xp; 6.9 % with them moved below the local tracks; 9.6 % once the output
   tracks were narrowed to 2 um and the vss track under xp taken out; 9.97 % with 1 um tracks.
+
+RC record
+---------
+
+signoff/records/rc.toml includes the sign-off configuration and extracts the core with its wire
+resistance (``make records-rc``). On the layout of commit f0c62c7 (6 um output tracks), ``signoff
+sim signoff/records/rc.toml noise --corner typical -j 1`` extracted a netlist of 132,167 resistors
+beside the devices in about 2 minutes. ngspice reached dynamic gmin stepping in the operating point
+about 7 minutes later and was still there when signoff's 30-minute limit stopped it, so no rc figure
+exists yet. The configuration now sets ``patience = 4``. None of the targets' rc figures is shown
+here.

@@ -16,7 +16,7 @@ MODEL_TNOM = 30.0  # tnom of the kit's res_generic and via models
 TEMPERATURE = 85.0
 
 # BUDGET
-# Figure name: (limit, kind); kind max is an upper bound, ratio a utilisation of the kit's limit.
+# Upper bounds; density_ratio is the worst use of the kit's average-current limit.
 BUDGET = {
     "inp_noise_ohm": 3.0, "inn_noise_ohm": 3.0,
     "inp_farthest_ohm": 10.0, "inn_farthest_ohm": 10.0,
@@ -133,28 +133,6 @@ class Tree:
         return noise, max(path(node) for node in self.weight)
 
 
-def ladder(positions, feeds, sinks, conductance):
-    """Node voltages (V) on a line with nodes at the sorted positions (um), a conductance per um
-    between neighbours (S um), the given nodes held at 0 V and currents (A) drawn out of others."""
-    positions = np.asarray(positions, dtype=float)
-    if len(positions) < 2 or np.any(np.diff(positions) <= 0):
-        raise ValueError("ladder: positions must rise")
-    size = len(positions)
-    matrix = np.zeros((size, size))
-    for index in range(size - 1):
-        g = conductance / (positions[index + 1] - positions[index])
-        matrix[index, index] += g
-        matrix[index + 1, index + 1] += g
-        matrix[index, index + 1] -= g
-        matrix[index + 1, index] -= g
-    current = np.zeros(size)
-    for node, value in sinks.items():
-        current[node] -= value
-    for node, resistance in feeds.items():
-        matrix[node, node] += 1 / resistance
-    return np.linalg.solve(matrix, current)
-
-
 # FIGURES
 def input_figures(geometry, kit):
     """Noise resistance and farthest-gate resistance of each input at full gain."""
@@ -262,9 +240,8 @@ def supply_figures(geometry, kit):
     supply = geometry["supply"]
     drops = {}
     for side, units in supply["halves"].items():
-        current = sum(amps for _, amps in units)
         worst = 0.0
-        flowing = current
+        flowing = sum(amps for _, amps in units)
         at = supply["port"]
         drop = 0.0
         for x, amps in sorted(units, key=lambda unit: abs(unit[0] - supply["port"])):

@@ -834,7 +834,6 @@ def wiring(active, feed, band, top, halves):
         bar=[("m4", BAR), ("m5", BAR)], bar_length=top - 2 * strap)
     units = {}
     for side, name in ((-1, "left"), (1, "right")):
-        low, high = halves[side]["supply"]
         units[name] = [(x, LOAD_CURRENT / 2) for x in halves[side]["units"]]
     supply = dict(port=CENTRE, width=VDD_WIDTH, vias=len(DEGENERATION_VIAS), halves=units)
     bar = TAIL_CURRENT * len(active["top"]) / 2
