@@ -147,7 +147,13 @@ def input_figures(geometry, kit):
             for side, xs in (("left", sorted(left, reverse=True)), ("right", right)):
                 node, at = f"{row}.riser", feed["x"]
                 for index, x in enumerate(xs):
-                    node = tree.add(f"{row}.{side}.{index}", node, kit.wire("m5", abs(x - at), feed["trunk_width"]))
+                    hop = kit.wire("m5", abs(x - at), feed["trunk_width"])
+                    bridge = feed.get("bridge")
+                    if bridge and min(x, at) < (bridge["low"] + bridge["high"]) / 2 < max(x, at):
+                        # met4 under a crossing riser, with a via4 array at each end
+                        hop += (kit.wire("m4", bridge["high"] - bridge["low"], feed["trunk_width"])
+                                + 2 * kit.cuts("via4", bridge["vias"]))
+                    node = tree.add(f"{row}.{side}.{index}", node, hop)
                     at = x
                     drop = tree.add(node + ".drop", node, feed["drop"](kit))
                     # m2 strap with m3 beside it over the given share of its length, per um

@@ -330,6 +330,8 @@ VSS_STRAP = (-4.0, 5.2)  # m5 over the tails and beyond the row's edge
 TRUNKS = {"inn": (6.8, 10.6), "inp": (12.2, 16.0)}  # m5 input trunks over the tails
 FEED = {"inn": (-0.5, (-0.4, 0.0, 0.4)), "inp": (0.85, (-0.8, -0.4, 0.0))}  # drop beside the centre, via2s along the strap
 DROP_VIAS = (15.2, 15.8, 16.4, 17.0)  # via3s down each drop, under the pair's drain straps
+DROP_WIDTH = 0.6  # met4 from the via3s to the trunk
+BRIDGE_VIAS = (-0.8, 0.8)  # via4s at each end of a trunk's met4 bridge
 RISER = 3.4  # m5 risers of xp and xn
 OUTPUT_RISERS = {"xp": CENTRE - 17.2, "xn": CENTRE + 17.2}
 INPUT_WIDTH = 3.2  # m5 input risers
@@ -555,7 +557,7 @@ def segment(d, gain=None, instance=None, inner=False):
         for via in DROP_VIAS:
             d.via3(x, via)
         trunk = sum(TRUNKS[net]) / 2
-        d.rect("m4", x - 0.165, trunk, x + 0.165, DROP_VIAS[-1])
+        d.rect("m4", x - DROP_WIDTH / 2, trunk, x + DROP_WIDTH / 2, DROP_VIAS[-1])
         d.via4(x, trunk)
         middle = sum(DROP_VIAS) / len(DROP_VIAS)
         d.feed[net] = dict(via2=len(steps), m3=y - middle, via3=len(DROP_VIAS), m4=middle - trunk)
@@ -693,6 +695,14 @@ def load_half(d, centre, side, band):
     count = len(pfet.device.strips)
     pfet.straps([source if i % 2 == 0 else out for i in range(count)],
                 {source: load_rows["source"], out: load_rows["out"]})
+    # The source strap carries most of its side's current in from the degeneration at its outer end,
+    # so m3 runs over it, short of the vdd drop there.
+    y = load_rows["source"]
+    limit = outer(pfet) - side * 1.7
+    xs = [pfet.strip_x(i) for i in range(0, count, 4) if (limit - pfet.strip_x(i)) * side > 0]
+    d.rect("m3", min(xs) - STUB / 2, y - STUB / 2, max(xs) + STUB / 2, y + STUB / 2)
+    for x in xs:
+        d.via2(x, y)
     gap = (inner(pfet) + outer(miller)) / 2
     vgp = pfet.gates(["vgp"] * (count - 1), {"vgp": 0}, extend={"vgp": [gap]})["vgp", "top"]
     d.stack(gap, vgp)
@@ -704,8 +714,7 @@ def load_half(d, centre, side, band):
         d.stub(d.clear(left + fraction * span), TRACKS[out], load_rows["out"], top="m2", bottom="m4")
     pfet.ring_vias([left + 0.2 * span, left + 0.5 * span, left + 0.8 * span])
     d.track(left, right, band)
-    # vdd comes up at a segment boundary, clear of the drivers
-    # on the far side of the boundary from the keeper's vcas column
+    # vdd comes up at a segment boundary, clear of the drivers, on the side away from the keeper's vcas column
     d.stub(boundary(inner(pfet), side) - side * 2.5, TRACKS["vdd"], band, bottom="m4")
     d.stub(outer(pfet) - side * 1.0, band, band_tracks["vdd"], bottom="m4")
 
@@ -793,6 +802,12 @@ def reserved_band(cells):
     return rows * (max(h for w, h in sizes) + RESERVED_GAP) + RESERVED_GAP, width, rows
 
 
+def trunk_gaps():
+    """Where each input trunk breaks for the risers that cross it, in the spine."""
+    clear = VSS_RISER / 2 + 1.6
+    return {"inn": (CENTRE - clear, CENTRE + clear), "inp": (CENTRE - clear, INPUT_RISERS["inn"] + INPUT_WIDTH / 2 + 1.6)}
+
+
 # WIRING BUDGET
 # Currents at full gain and typical bias, for the budget's densities and drops
 TAIL_CURRENT = 254e-6
@@ -800,7 +815,7 @@ LOAD_CURRENT = 2.03e-3  # one load half at code 15
 KEEPER_CURRENT = 150e-6
 
 
-def wiring(active, feed, band, top, halves):
+def wiring(active, feed, band, top, halves, kit):
     """The drawn networks that the wiring budget judges, in um and A."""
     port = band + 13.0  # input labels on the risers
     inputs = {}
@@ -810,12 +825,12 @@ def wiring(active, feed, band, top, halves):
 
         def drop(kit, item=item):
             return (kit.cuts("via2", item["via2"]) + kit.wire("m3", item["m3"], STUB) + kit.cuts("via3", item["via3"])
-                    + kit.wire("m4", item["m4"], 0.33) + kit.cuts("via4", 1))
+                    + kit.wire("m4", item["m4"], DROP_WIDTH) + kit.cuts("via4", 1))
         inputs[net] = dict(
             x=x, risers={"bottom": port - trunk, "top": (top - trunk) - port}, riser_width=INPUT_WIDTH,
             trunk_width=TRUNKS[net][1] - TRUNKS[net][0], segments=active, drop=drop,
             strap_half=item["strap"] / 2, strap_width=STRAP, run_share=item["run"] / item["strap"], run_width=STUB,
-            taps=item["taps"],
+            taps=item["taps"], bridge=dict(low=trunk_gaps()[net][0] - 1.35, high=trunk_gaps()[net][1] + 1.35, vias=len(BRIDGE_VIAS)),
             fingers=DEVICES["pair"][1]["nf"] // 2)
     outputs = {}
     for side, net in ((-1, "xp"), (1, "xn")):
@@ -837,11 +852,15 @@ def wiring(active, feed, band, top, halves):
         units[name] = [(x, LOAD_CURRENT / 2) for x in halves[side]["units"]]
     supply = dict(port=CENTRE, width=VDD_WIDTH, vias=len(DEGENERATION_VIAS), halves=units)
     bar = TAIL_CURRENT * len(active["top"]) / 2
+    # m2 and m3 share the load's source strap current by their conductance
+    conductance = {"m2": STRAP / kit.sheet["m2"], "m3": STUB / kit.sheet["m3"]}
+    source = {layer: value / sum(conductance.values()) for layer, value in conductance.items()}
     wires = [
         ("load vdd track", "m4", VDD_WIDTH, LOAD_CURRENT),
         ("output track", "m4", OUTPUT_WIDTH, LOAD_CURRENT),
         ("load drain stub", "m3", STUB, LOAD_CURRENT / 8),
-        ("load source strap", "m2", STRAP, LOAD_CURRENT / 2),
+        ("load source strap m2", "m2", STRAP, LOAD_CURRENT * source["m2"]),
+        ("load source strap m3", "m3", STUB, LOAD_CURRENT * source["m3"]),
         ("vss bar", "m5", BAR, bar),
         ("band vss track", "m4", TRACK, KEEPER_CURRENT),
     ]
@@ -891,15 +910,14 @@ def main():
         for net in ("xp", "xn"):
             d.rect("m4", left, y(TRACKS[net] - OUTPUT_WIDTH / 2), right, y(TRACKS[net] + OUTPUT_WIDTH / 2))
         d.rect("m5", left, y(VSS_STRAP[0]), right, y(VSS_STRAP[1]))
-        clear = VSS_RISER / 2 + 1.6
-        gaps = {"inn": (CENTRE - clear, CENTRE + clear), "inp": (CENTRE - clear, INPUT_RISERS["inn"] + INPUT_WIDTH / 2 + 1.6)}
-        for net, (low, high) in gaps.items():
+        for net, (low, high) in trunk_gaps().items():
             y0, y1 = TRUNKS[net]
             d.rect("m5", left, y(y0), low, y(y1))
             d.rect("m5", high, y(y0), right, y(y1))
             d.rect("m4", low - 1.35, y(y0), high + 1.35, y(y1))
             for x in (low - 0.75, high + 0.75):
-                d.via4(x, y((y0 + y1) / 2))
+                for step in BRIDGE_VIAS:
+                    d.via4(x, y((y0 + y1) / 2 + step))
         d.rect("m2", left, y(VBN - STRAP / 2), right, y(VBN + STRAP / 2))
 
     # LOAD
@@ -965,7 +983,7 @@ def main():
 
     # WIRING BUDGET
     kit = budget.read_kit(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    result, worst = budget.figures(wiring(active, feed, band, top, halves), kit)
+    result, worst = budget.figures(wiring(active, feed, band, top, halves, kit), kit)
     for line in budget.report(result, worst):
         print(line)
     (x0, y0), (x1, y1) = d.cell.bounding_box()
