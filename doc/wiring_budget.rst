@@ -51,7 +51,7 @@ the average-current limits of the sky130_fd_sc_hd technology LEF and the tempera
 of the kit's res_generic and via models, at 85 C. The currents are those of full gain at typical
 (254 uA a tail, 2.03 mA a load side). The pin lines' coupling comes from the extracted netlist,
 ``python3 layout/budget.py build/extracted/core.spice`` after ``signoff extract signoff/core.toml
-core``. The figures below are those of the drawn core at commit c834fd9, from its extracted layout where
+core``. The figures below are those of the drawn core at the commit that carries this note, from its extracted layout where
 they need capacitance and from its drawn geometry otherwise.
 
 .. list-table::
@@ -62,10 +62,10 @@ they need capacitance and from its drawn geometry otherwise.
      - drawn core
    * - inp, inn noise resistance at full gain
      - 3 ohm
-     - 0.96 ohm, 0.94 ohm
+     - 1.06 ohm, 0.99 ohm
    * - inp, inn to the farthest gate
      - 10 ohm
-     - 11.53 ohm, 9.40 ohm
+     - 12.19 ohm, 9.58 ohm
    * - xp, xn from a cascode drain to the sense point
      - 1 ohm
      - 34.0 ohm
@@ -77,13 +77,14 @@ they need capacitance and from its drawn geometry otherwise.
      - 3.72 mV, 0 mV
    * - worst wire or via against the kit's limit
      - 1
-     - 1.30 (the load sources' met2 source strap)
+     - 0.59 (met3 over the load sources' source strap)
    * - pin lines to xp against xn
      - within 10 %
      - 10.0 % (g0, 0.164 fF against 0.180 fF; 9.97 % unrounded)
 
 The farthest inp gate is set by the ABBA pattern, which puts inp's fingers in the outer quarters
-of the gate strap, 15 um beyond the feed. Of the 34.0 ohm from a drain to the sense point, 14.4 ohm
+of the gate strap, 15 um beyond the feed, and by the met4 bridge that takes the inp trunk under the
+inn riser. Of the 34.0 ohm from a drain to the sense point, 14.4 ohm
 is the drain's own drop (one via1, one via2, one via3 and 15.5 um of met3); the tracks, risers and
 sense drops add 19.6 ohm. Note that the drain drop is in series with the cascode's output and does
 not move the sensed voltage. The open figures stand in signoff/pending.
@@ -97,7 +98,10 @@ Each figure is from ``python3 layout/core.py`` on the drawing named.
   through 3 um met4 end bars; 0.84 mV with the 16 um centre riser, the port at its middle, the
   straps widened to 9.2 um beyond the row's edge and met5 added to the bars.
 - Farthest gate: 18.7 ohm (inp) with one via2 and one via3 in each drop and 2.8 um trunks; 11.53 ohm
-  with the via arrays, 3.8 um trunks and 3.2 um risers.
+  with the via arrays, 3.8 um trunks and 3.2 um risers; 12.76 ohm once the budget counted the trunk
+  bridges; 12.19 ohm with two via4s at each bridge end and 0.6 um met4 drops.
+- Current density: 1.30 in the load sources' 0.28 um met2 source strap, counted with half a side's
+  current; 0.59 with met3 over the strap and the whole side's current counted.
 - Drain to sense point: 19.1 ohm with 6 um met4 tracks 0.7 um apart and met5 over them, which cost
   too much bandwidth (see Output tracks too heavy for the bandwidth); 25.9 ohm with 2 um tracks 5 um
   apart; 34.0 ohm with 1 um tracks 6 um apart. The drain drop was not changed, because the cascode cell leaves room for one via stack on

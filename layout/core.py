@@ -695,14 +695,8 @@ def load_half(d, centre, side, band):
     count = len(pfet.device.strips)
     pfet.straps([source if i % 2 == 0 else out for i in range(count)],
                 {source: load_rows["source"], out: load_rows["out"]})
-    # The source strap carries most of its side's current in from the degeneration at its outer end,
-    # so m3 runs over it, short of the vdd drop there.
-    y = load_rows["source"]
-    limit = outer(pfet) - side * 1.7
+    limit = outer(pfet) - side * 1.7  # via2s on the source strap, short of the vdd drop
     xs = [pfet.strip_x(i) for i in range(0, count, 4) if (limit - pfet.strip_x(i)) * side > 0]
-    d.rect("m3", min(xs) - STUB / 2, y - STUB / 2, max(xs) + STUB / 2, y + STUB / 2)
-    for x in xs:
-        d.via2(x, y)
     gap = (inner(pfet) + outer(miller)) / 2
     vgp = pfet.gates(["vgp"] * (count - 1), {"vgp": 0}, extend={"vgp": [gap]})["vgp", "top"]
     d.stack(gap, vgp)
@@ -734,6 +728,15 @@ def load_half(d, centre, side, band):
         unit.ring_vias([unit.left() + 0.5, unit.right() - 0.5])  # clear of the outer drops
         ends += [unit.left(), unit.right()]
         units.append(middle)
+    # SOURCE STRAP
+    # It carries most of its side's current in from the degeneration at its outer end, so m3 runs
+    # over it through the degeneration drops.
+    drops = [middle + step for middle in units for step in DEGENERATION_VIAS]
+    y = load_rows["source"]
+    d.rect("m3", min(xs + drops) - STUB / 2, y - STUB / 2, max(xs + drops) + STUB / 2, y + STUB / 2)
+    for x in xs:
+        if all(abs(x - drop) > 0.9 for drop in drops):
+            d.via2(x, load_rows["source"])
     rings = ends + [outer(pfet) + side * 2.0]
     d.track(min(rings), max(rings), degeneration_ring)
     d.stub(outer(pfet) + side * 1.5, degeneration_ring, band_tracks["vss"], bottom="m4")

@@ -197,3 +197,15 @@ def test_coupling_of_a_garbled_or_empty_netlist_fails(tmp_path):
         budget.coupling(empty)
     with pytest.raises(FileNotFoundError):
         budget.coupling(tmp_path / "missing.spice")
+
+
+def test_input_hop_across_a_bridge_adds_it():
+    kit = flat_kit()
+    geometry = input_geometry([100.0, -100.0])
+    geometry["inputs"]["inp"]["bridge"] = dict(low=40.0, high=60.0, vias=2)
+    result = budget.input_figures(geometry, kit)
+    trunk = 0.05 * 100 / 4.0
+    bridge = 0.05 * 20 / 4.0 + 2 * 2.0 / 2
+    assert result["inp_farthest_ohm"] == pytest.approx(2.5 + trunk + bridge + 1.0 + 2.0)
+    geometry["inputs"]["inp"]["bridge"] = dict(low=140.0, high=160.0, vias=2)
+    assert budget.input_figures(geometry, kit)["inp_farthest_ohm"] == pytest.approx(2.5 + trunk + 1.0 + 2.0)
