@@ -20,3 +20,7 @@ Fix
 The pin lines run at 25.2 um to 27.6 um in each segment, under the driver's local tracks and vcas,
 12 um from xp. The extraction then gave 0.24 fF to 1.09 fF a pin line, with xp and xn within
 6.9 % of each other.
+
+With the narrower output tracks drawn since (commit ae8955c, from ``signoff run signoff/core.toml``'s
+extracted netlist) the pin lines carry 0.16 fF to 1.06 fF to each output, and xp and xn are within
+9.97 % of each other, close to the budget's 10 %. The glitch bench has not been run on this layout.

@@ -35,7 +35,8 @@ spine on the centre line of each row carries the risers that feed the rows from 
   met3, and met5 risers join the two rows' output tracks.
 - The load's vdd is a 5.6 um met4 track over the degeneration resistors, labelled at the centre,
   with six vias a resistor.
-- The pin lines g0 to g3 run below the driver's local tracks and vcas, 13 um from xp.
+- The pin lines g0 to g3 run below the driver's local tracks and vcas, about 14 um from xp.
+- Met3 runs over the load sources' met2 source straps, which carry most of each side's current.
 
 Every segment keeps a 12.8 um band between its row and the load for the next revision's load
 units, degeneration resistors and steering cascodes. Its height follows the cells that Magic's
@@ -51,8 +52,8 @@ the average-current limits of the sky130_fd_sc_hd technology LEF and the tempera
 of the kit's res_generic and via models, at 85 C. The currents are those of full gain at typical
 (254 uA a tail, 2.03 mA a load side). The pin lines' coupling comes from the extracted netlist,
 ``python3 layout/budget.py build/extracted/core.spice`` after ``signoff extract signoff/core.toml
-core``. The figures below are those of the drawn core at the commit that carries this note, from its extracted layout where
-they need capacitance and from its drawn geometry otherwise.
+core``. The figures below are those of the drawn core at commit ae8955c, from its extracted layout
+where they need capacitance and from its drawn geometry otherwise.
 
 .. list-table::
    :header-rows: 1
