@@ -97,7 +97,9 @@ Each figure is from ``python3 layout/core.py`` on the drawing named.
 
 - Tail IR rise: 6.38 mV with the port on the bottom strap's centre and the top row fed only
   through 3 um met4 end bars; 0.84 mV with the 16 um centre riser, the port at its middle, the
-  straps widened to 9.2 um beyond the row's edge and met5 added to the bars.
+  straps widened to 9.2 um beyond the row's edge and met5 added to the bars. The script's own figure
+  for straps of 15.2 um (drawn but not checked) was 0.67 mV, so the centre riser, which the input
+  risers hem in, has to grow before the straps do.
 - Farthest gate: 18.7 ohm (inp) with one via2 and one via3 in each drop and 2.8 um trunks; 11.53 ohm
   with the via arrays, 3.8 um trunks and 3.2 um risers; 12.76 ohm once the budget counted the trunk
   bridges; 12.19 ohm with two via4s at each bridge end and 0.6 um met4 drops.
