@@ -5,6 +5,8 @@ import subprocess
 
 import gdstk
 
+import budget
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "gds"
 
@@ -39,25 +41,48 @@ DEVICES = {
     "miller": (MIM, dict(w=14, l=14)),
 }
 
-# Common-centroid order of the fifteen segments by gain pin (8 is g3, 4 g2, 2 g1, 1 g0)
-ORDER = [8, 4, 8, 2, 8, 4, 8, 1, 8, 4, 8, 2, 8, 4, 8]
-GAIN_PIN = {1: "g0", 2: "g1", 4: "g2", 8: "g3"}
+# Room kept in every segment for the next revision's devices: cell and count. Generated with
+# the others so that the reserved band follows their drawn size.
+RESERVED = {
+    "load_unit": (PFET, dict(w=8, l=1, nf=4, **ONE_SIDE), 2),
+    "load_degeneration": (RES, dict(l=1, viagb=100), 2),
+    "steering": (PFET_LVT, dict(w=8, l=0.35, nf=8, **ONE_SIDE), 4),
+}
+RESERVED_GAP = 1.5  # between reserved cells, and the n-well margin
+
+# FLOOR PLAN
+# Two rows of segments about the load, the top row mirrored. Every gain group is point-symmetric
+# about the centre of the core, so its centroid is the core's in both directions. g0 cannot share
+# that point, so it sits next to the centre opposite an inner dummy.
+PITCH = 70.0  # segment pitch
+SPINE = 32.0  # gap at the centre of each row, for the vss and input risers and the trunk bridges
+ROWS = {
+    "bottom": [None, "g3", "g2", "g3", "g1", "g0", "g3", "g2", "g3", None],
+    "top": [None, "g3", "g2", "g3", "dummy", "g1", "g3", "g2", "g3", None],
+}
+COLUMNS = len(ROWS["bottom"])
+END = COLUMNS * PITCH + SPINE
+CENTRE = END / 2
 PAIR_GROUPS = "ABBA"  # input fingers: A is inp (drain dp), B is inn (drain dn)
 
-PITCH = 70.0  # segment pitch
-SEGMENTS = len(ORDER) + 2  # a dummy at each end
+
+def column_x(index):
+    return index * PITCH + (SPINE if index >= COLUMNS // 2 else 0.0)
+
 
 # LAYERS
 LAYER = {
     "nwell": (64, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
-    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "diff": (65, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44), "m5": (72, 20),
+    "diff": (65, 20),
 }
-LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
-PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
+LABEL = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
+PIN = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16), "m5": (72, 16)}
 
 STRAP = 0.28  # m2 strap height
 STUB = 0.4  # m3 stub width
 TRACK = 0.5  # m4 track width
+VIA4_PITCH = 1.6
 
 
 def snap(value):
@@ -68,7 +93,8 @@ def snap(value):
 def make_cells():
     OUT.mkdir(parents=True, exist_ok=True)
     with open(OUT / "cells.txt", "w") as listing:
-        for name, (generator, parameters) in DEVICES.items():
+        cells = list(DEVICES.items()) + [(name, entry[:2]) for name, entry in RESERVED.items()]
+        for name, (generator, parameters) in cells:
             words = " ".join(f"{key} {value}" for key, value in parameters.items())
             listing.write(f"{name} {generator} {words}\n")
     rcfile = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
@@ -116,10 +142,17 @@ class Device:
 
 # DRAWING
 class Drawing:
-    def __init__(self, devices):
-        self.cell = gdstk.Cell("core")
+    def __init__(self, devices, name="core"):
+        self.cell = gdstk.Cell(name)
         self.devices = devices
         self.stubs = []
+        self.blocked = []  # output stubs of the row below, which the load's drops must miss
+
+    def clear(self, x, space=1.0):
+        """x moved right until it is clear of every blocked column."""
+        while any(abs(x - other) < space for other in self.blocked):
+            x += 0.1
+        return snap(x)
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -150,6 +183,19 @@ class Drawing:
         self.via2(x, y)
         self.centred("m3", x, y, 0.5, 0.5)
         self.via3(x, y)
+
+    def via4(self, x, y):
+        self.centred("via4", x, y, 0.8, 0.8)
+        self.centred("m4", x, y, 1.18, 1.18)
+        self.centred("m5", x, y, 1.42, 1.42)
+
+    def via4_row(self, x0, x1, y, pitch=VIA4_PITCH):
+        """via4 cuts along a line, as many as fit between x0 and x1."""
+        count = max(1, int((x1 - x0 - 1.42) / pitch) + 1)
+        start = (x0 + x1) / 2 - (count - 1) * pitch / 2
+        for index in range(count):
+            self.via4(start + index * pitch, y)
+        return count
 
     def stub(self, x, y0, y1, top="m4", bottom="m2"):
         """Vertical m3 from a strap or track at y0 to one at y1."""
@@ -272,12 +318,27 @@ RAMP_Y = 3.3  # bottom of the ramp capacitors, beside the tail
 RAMP_EXITS = (17.5, 18.5)  # m4 from the top and bottom plates, 1.34 um clear of the capacitor for m3
 TRACKS = {
     "vdd": 24.4, "goff": 29.6, "gon": 30.4, "gb": 31.2, "sn": 32.0, "pon": 32.8, "poff": 33.6, "pb": 34.4,
-    "vcas": 35.2, "g0": 36.0, "g1": 36.8, "g2": 37.6, "g3": 38.4, "xp": 43.0, "xn": 49.0,
+    "vcas": 35.2, "g0": 25.2, "g1": 26.0, "g2": 26.8, "g3": 27.6, "xp": 42.0, "xn": 49.0,
 }
 INPUT_SPACING = 1.2  # between the two input straps, whose coupling counts twice
 VSS_TRACKS = [(0.5, 2.8), (19.35, 19.85)]
 LOCAL = {"goff", "gon", "gb", "sn", "pon", "poff", "pb"}  # tracks that stay within their segment
-SHORT = {"xp", "xn"}  # tracks that end at their last stub, to keep the output capacitance down
+GLOBAL = ["vdd", "vcas", "g0", "g1", "g2", "g3"]  # tracks joined between the rows at both ends
+OUTPUT_WIDTH = 1.0  # xp and xn tracks, narrow and 6 um apart, because their capacitance sets the bandwidth
+ROW_TOP = 50.0  # top of the xn track
+VSS_STRAP = (-4.0, 5.2)  # m5 over the tails and beyond the row's edge
+TRUNKS = {"inn": (6.8, 10.6), "inp": (12.2, 16.0)}  # m5 input trunks over the tails
+FEED = {"inn": (-0.5, (-0.4, 0.0, 0.4)), "inp": (0.85, (-0.8, -0.4, 0.0))}  # drop beside the centre, via2s along the strap
+DROP_VIAS = (15.2, 15.8, 16.4, 17.0)  # via3s down each drop, under the pair's drain straps
+DROP_WIDTH = 0.6  # met4 from the via3s to the trunk
+BRIDGE_VIAS = (-0.8, 0.8)  # via4s at each end of a trunk's met4 bridge
+RISER = 3.4  # m5 risers of xp and xn
+OUTPUT_RISERS = {"xp": CENTRE - 17.2, "xn": CENTRE + 17.2}
+INPUT_WIDTH = 3.2  # m5 input risers
+INPUT_RISERS = {"inp": CENTRE - 11.5, "inn": CENTRE + 11.5}
+VSS_RISER = 16.0  # m5 from the bottom row's vss strap to the top row's, on the centre line
+BAR = 5.0  # m4 and m5 vss bars at the core's ends
+INNER_VBN = 12.0  # vbn's height through the inner dummy, whose own tail gate is on vss
 
 # CASCODE GATE DRIVER
 # Devices left to right in the zones beside the cascodes: cell, strip nets, gate net.
@@ -388,12 +449,14 @@ def driver(d, x0, side, gain):
     d.rect("nwell", left, CASCODE_RING - 0.265, right, max(p.y(p.device.y1) for p in wells))
 
 
-def segment(d, x0, gain=None, instance=None):
-    """One segment with its left edge at x0, or a dummy with every terminal on vss when gain is None.
+def segment(d, gain=None, instance=None, inner=False):
+    """One segment in its own cell, or a dummy with every terminal on vss when gain is None.
+    An inner dummy carries the row's lines through.
 
     instance is the segment's name in the transconductor schematic. Its inner nets are named
     after it, because LVS cannot tell identical segments apart and would leave the inner
     nets of all but one unnamed in the extracted netlist."""
+    x0 = 0.0
     centre = x0 + PITCH / 2
     dummy = gain is None
 
@@ -434,9 +497,8 @@ def segment(d, x0, gain=None, instance=None):
         inputs = None
     else:
         pair.straps(strips, PAIR_ROWS)
-        # The input straps run on into the next segment's, so the inputs need no track.
-        rows = pair.gates(gates, {"inn": 0, "inp": INPUT_SPACING}, extend={"inn": [x0, x0 + PITCH], "inp": [x0, x0 + PITCH]})
-        inputs = {"inn": rows["inn", "top"], "inp": rows["inp", "top"], "vbn": gate}
+        rows = pair.gates(gates, {"inn": 0, "inp": INPUT_SPACING})
+        inputs = {"inn": rows["inn", "top"], "inp": rows["inp", "top"]}
 
     # CASCODES
     # Two mirrored cells, each an on and an off cascode sharing the drain of its input device
@@ -453,7 +515,8 @@ def segment(d, x0, gain=None, instance=None):
             d.stub(out, CASCODE_ROWS["dp"], CASCODE_RING)
             d.stub(out + step, rows["vss", "bottom"], CASCODE_RING)
             d.stub(out + 2 * step, rows["vss", "top"], CASCODE_RING)
-        return inputs
+        row_pieces(d, gain, inner)
+        return
 
     plus.straps(["xp", "dp", "vdd"], CASCODE_ROWS, extend={"vdd": [centre]})
     minus.straps(["xn", "dn", "vdd"], CASCODE_ROWS, extend={"vdd": [centre]})
@@ -480,20 +543,108 @@ def segment(d, x0, gain=None, instance=None):
         d.name(prefix + net, "m4", centre, TRACKS[net])
     for net in ("sn", "pb"):
         d.name(prefix + "xdrv/" + net, "m4", centre, TRACKS[net])
-    return inputs
+
+    # INPUT FEED
+    # Each strap drops on m3 beside the segment's centre, with via2s along the strap and via3s down
+    # the drop, then on m4 to its trunk. No via3 sits at the straps, which are too close to the vss track.
+    d.feed = {}
+    for net, (offset, steps) in FEED.items():
+        x, y = centre + offset, inputs[net]
+        for step in steps:
+            d.via2(x + step, y)
+        d.rect("m3", x + min(steps) - STUB / 2, y - STUB / 2, x + max(steps) + STUB / 2, y + STUB / 2)
+        d.rect("m3", x - STUB / 2, DROP_VIAS[0] - 0.2, x + STUB / 2, y)
+        for via in DROP_VIAS:
+            d.via3(x, via)
+        trunk = sum(TRUNKS[net]) / 2
+        d.rect("m4", x - DROP_WIDTH / 2, trunk, x + DROP_WIDTH / 2, DROP_VIAS[-1])
+        d.via4(x, trunk)
+        middle = sum(DROP_VIAS) / len(DROP_VIAS)
+        d.feed[net] = dict(via2=len(steps), m3=y - middle, via3=len(DROP_VIAS), m4=middle - trunk)
+    for net, (strap, run) in input_runs(d, inputs).items():
+        d.feed[net].update(strap=strap, run=run)
+    d.feed["inn"]["taps"] = (0.0, d.feed["inn"]["strap"] / 2)  # ABBA: inn's fingers fill the middle half
+    d.feed["inp"]["taps"] = (d.feed["inn"]["strap"] / 2, d.feed["inp"]["strap"] / 2)
+    row_pieces(d, gain, inner)
+
+
+def input_runs(d, inputs):
+    """m3 over each input strap wherever no other m3 crosses it, stitched down with via2s.
+    Returns each strap's length and the length of m3 beside it."""
+    others = [p.bounding_box() for p in d.cell.polygons if (p.layer, p.datatype) == LAYER["m3"]]
+    lengths = {}
+    for net, y in inputs.items():
+        straps = [p.bounding_box() for p in d.cell.polygons if (p.layer, p.datatype) == LAYER["m2"]
+                  and abs((p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2 - y) < 0.01
+                  and p.bounding_box()[1][0] - p.bounding_box()[0][0] > 20]
+        (x0, _), (x1, _) = straps[0]
+        blocked = sorted((b[0][0] - 0.5, b[1][0] + 0.5) for b in others
+                         if b[0][1] < y + 0.5 and b[1][1] > y - 0.5 and b[1][0] > x0 and b[0][0] < x1)
+        start = x0 + 0.3
+        run = 0.0
+        for low, high in blocked + [(x1 - 0.3, x1 - 0.3)]:
+            if low - start > 1.0:
+                d.rect("m3", start, y - STUB / 2, low, y + STUB / 2)
+                run += low - start
+                count = int((low - start - 0.4) / 2.0) + 1
+                for index in range(count):
+                    d.via2(start + 0.2 + index * (low - start - 0.4) / max(count - 1, 1), y)
+            start = max(start, high)
+        lengths[net] = (x1 - x0, run)
+    return lengths
+
+
+def row_pieces(d, gain, inner):
+    """The row's lines across one pitch, so that abutting segments join them."""
+    dummy = gain is None
+    for y0, y1 in VSS_TRACKS:
+        d.rect("m4", 0, y0, PITCH, y1)
+    d.rect("m5", 0, VSS_STRAP[0], PITCH, VSS_STRAP[1])
+    d.via4_row(2.0, PITCH - 2.0, sum(VSS_TRACKS[0]) / 2, pitch=4.0)
+    if dummy and not inner:
+        return
+    for net in GLOBAL:
+        d.track(0, PITCH, TRACKS[net])
+    if not dummy:
+        for net in LOCAL:
+            d.track(0.3, PITCH - 0.3, TRACKS[net])
+    for net in ("xp", "xn"):
+        d.track(0, PITCH, TRACKS[net], OUTPUT_WIDTH)
+    for y0, y1 in TRUNKS.values():
+        d.rect("m5", 0, y0, PITCH, y1)
+    d.stub(1.0, TAIL_RING, CASCODE_RING, bottom="m4")
+    if inner:
+        # vbn drops under the dummy's own tail gate strap and rises again at the far side
+        for x in (0.0, PITCH - 0.3):
+            d.rect("m2", x, INNER_VBN - STRAP / 2, x + 0.3, VBN + STRAP / 2)
+        d.strap(0, PITCH, INNER_VBN)
 
 
 # LOAD AND KEEPERS
 # Mirrored about the row's centre line: the xp half on the left, the xn half on the right.
-BAND = 52.0  # ring centre line of the load band
-DEGENERATION_RING = BAND + 17.5
-BAND_TRACKS = {"vdd": DEGENERATION_RING + 4.15, "vgp": DEGENERATION_RING + 7.0,
-               "vbk": DEGENERATION_RING + 8.0, "vss": DEGENERATION_RING + 9.0}
-LOAD_ROWS = {"out": BAND + 1.0, "source": BAND + 14.8}
-KEEPER_ROWS = {"out": BAND + 4.5, "vss": BAND + 0.9, "kp": BAND + 1.9}
+SENSE_WIDTH = 3.0  # m3 from each resistor end down to its output track
+SENSE_VIAS = (-1.0, 0.0, 1.0)
+DEGENERATION_VIAS = (-2.0, -1.2, -0.4, 0.4, 1.2, 2.0)
+BAND_HEIGHT = 27.75  # from the band's ring line to the top of its vss track, with the gap to the row above
+VDD_WIDTH = 5.6  # the band's vdd track, which carries both halves' current, between the ring and vgp tracks
 
 
-def load_half(d, centre, side):
+def boundary(x, side):
+    """The nearest segment edge at or beyond x, leftwards for side -1 and rightwards for side 1."""
+    edges = sorted({column_x(i) for i in range(COLUMNS)} | {column_x(i) + PITCH for i in range(COLUMNS)})
+    return max(e for e in edges if e <= x) if side < 0 else min(e for e in edges if e >= x)
+
+
+def band_rows(band):
+    """Heights in the load band from its ring centre line."""
+    degeneration = band + 17.5
+    tracks = {"vdd": degeneration + 4.15, "vgp": degeneration + 7.0, "vbk": degeneration + 8.0,
+              "vss": degeneration + 9.0}
+    return degeneration, tracks, {"out": band + 1.0, "source": band + 14.8}, {"out": band + 4.5, "vss": band + 0.9, "kp": band + 1.9}
+
+
+def load_half(d, centre, side, band):
+    degeneration_ring, band_tracks, load_rows, keeper_rows = band_rows(band)
     out, source, kept = ("xp", "sp", "kp") if side < 0 else ("xn", "sn", "kn")
     mirror = side > 0
     widths = {key: d.devices[key].x1 - d.devices[key].x0 for key in DEVICES}
@@ -511,86 +662,108 @@ def load_half(d, centre, side):
 
     # GAIN RESISTOR HALF
     offset = 1.0
-    resistor = d.place("resistor", at(offset, "resistor"), BAND, mirror)
+    resistor = d.place("resistor", at(offset, "resistor"), band, mirror)
     bottom, top = (resistor.box(b) for b in resistor.device.terminals)
     middle = (bottom[0] + bottom[2]) / 2
-    d.via1(middle, (bottom[1] + bottom[3]) / 2)
-    d.stub(middle, (bottom[1] + bottom[3]) / 2, TRACKS[out])
+    end = (bottom[1] + bottom[3]) / 2
+    # The resistor's outer end is the sense point, so its drop to the output track is wide.
+    d.rect("m3", middle - SENSE_WIDTH / 2, TRACKS[out], middle + SENSE_WIDTH / 2, end)
+    for step in SENSE_VIAS:
+        d.via1(middle + step, end)
+        d.via2(middle + step, end)
+        d.via3(middle + step, TRACKS[out])
+    sense = (middle, end)
     tap_y = (top[1] + top[3]) / 2
     d.via1(middle, tap_y)
     d.strap(min(middle, centre), max(middle, centre), tap_y)
     resistor.ring_vias([resistor.left() + 1.0, resistor.right() - 1.0])
     pieces.append((resistor.left(), resistor.right()))
-    d.stub(outer(resistor) - side * 1.0, BAND, BAND_TRACKS["vss"], bottom="m4")
+    d.stub(outer(resistor) - side * 1.0, band, band_tracks["vss"], bottom="m4")
 
     # MILLER CAPACITOR
     offset += widths["resistor"] + 2.0
-    miller = d.place("miller", at(offset, "miller"), BAND + 2.5, not mirror)
+    miller = d.place("miller", at(offset, "miller"), band + 2.5, not mirror)
     plate, contact = (miller.box(b) for b in miller.device.plates)
     middle = (plate[0] + plate[2]) / 2
-    d.rect("m4", middle - 1.0, BAND + 0.1, middle + 1.0, plate[1] + 1.0)
-    d.stub(middle, TRACKS[out], BAND + 0.3, bottom="m4")
+    drop = d.clear(middle)
+    d.rect("m4", min(middle, drop) - 1.0, band + 0.1, max(middle, drop) + 1.0, plate[1] + 1.0)
+    d.stub(drop, TRACKS[out], band + 0.3, bottom="m4")
 
     # CURRENT SOURCE
     offset += widths["miller"] + 3.5
-    pfet = d.place("source", at(offset, "source"), BAND, mirror)
+    pfet = d.place("source", at(offset, "source"), band, mirror)
     count = len(pfet.device.strips)
     pfet.straps([source if i % 2 == 0 else out for i in range(count)],
-                {source: LOAD_ROWS["source"], out: LOAD_ROWS["out"]})
+                {source: load_rows["source"], out: load_rows["out"]})
+    limit = outer(pfet) - side * 1.7  # via2s on the source strap, short of the vdd drop
+    xs = [pfet.strip_x(i) for i in range(0, count, 4) if (limit - pfet.strip_x(i)) * side > 0]
     gap = (inner(pfet) + outer(miller)) / 2
     vgp = pfet.gates(["vgp"] * (count - 1), {"vgp": 0}, extend={"vgp": [gap]})["vgp", "top"]
     d.stack(gap, vgp)
     d.rect("m4", gap, vgp - TRACK / 2, (contact[0] + contact[2]) / 2, vgp + TRACK / 2)
-    d.stub(gap, vgp, BAND_TRACKS["vgp"], bottom="m4")
+    d.stub(gap, vgp, band_tracks["vgp"], bottom="m4")
     left, right = pfet.left(), pfet.right()
     span = right - left
-    for fraction in (0.1, 0.37, 0.63, 0.9):
-        d.stub(left + fraction * span, TRACKS[out], LOAD_ROWS["out"], top="m2", bottom="m4")
+    for fraction in (0.05, 0.13, 0.28, 0.38, 0.62, 0.72, 0.87, 0.95):
+        d.stub(d.clear(left + fraction * span), TRACKS[out], load_rows["out"], top="m2", bottom="m4")
     pfet.ring_vias([left + 0.2 * span, left + 0.5 * span, left + 0.8 * span])
-    d.track(left, right, BAND)
-    # vdd comes up at a segment boundary, clear of the drivers
-    boundary = PITCH * (math.floor(inner(pfet) / PITCH) if side < 0 else math.ceil(inner(pfet) / PITCH))
-    d.stub(boundary + side * 2.5, TRACKS["vdd"], BAND, bottom="m4")
-    d.stub(outer(pfet) - side * 1.0, BAND, BAND_TRACKS["vdd"], bottom="m4")
+    d.track(left, right, band)
+    # vdd comes up at a segment boundary, clear of the drivers, on the side away from the keeper's vcas column
+    d.stub(boundary(inner(pfet), side) - side * 2.5, TRACKS["vdd"], band, bottom="m4")
+    d.stub(outer(pfet) - side * 1.0, band, band_tracks["vdd"], bottom="m4")
 
     # DEGENERATION
-    ends = []
+    ends, units = [], []
     for index in range(2):
         position = outer(pfet) - side * (3.0 + index * (widths["degeneration"] + 3.0))
-        unit = d.place("degeneration", position - (0 if side < 0 else widths["degeneration"]), DEGENERATION_RING, mirror)
+        unit = d.place("degeneration", position - (0 if side < 0 else widths["degeneration"]), degeneration_ring, mirror)
         low, high = (unit.box(b) for b in unit.device.terminals)
         middle = (low[0] + low[2]) / 2
-        d.via1(middle, (low[1] + low[3]) / 2)
-        d.stub(middle, LOAD_ROWS["source"], (low[1] + low[3]) / 2, top="m2")
-        d.via1(middle, BAND_TRACKS["vdd"])
-        d.stack(middle, BAND_TRACKS["vdd"])
-        unit.ring_vias([unit.left() + 1.0, unit.right() - 1.0])
+        # Each unit carries half of its side's current, more than one via can take.
+        for step in DEGENERATION_VIAS:
+            d.via1(middle + step, (low[1] + low[3]) / 2)
+            d.stub(middle + step, load_rows["source"], (low[1] + low[3]) / 2, top="m2")
+            d.via1(middle + step, band_tracks["vdd"])
+            d.stack(middle + step, band_tracks["vdd"])
+        unit.ring_vias([unit.left() + 0.5, unit.right() - 0.5])  # clear of the outer drops
         ends += [unit.left(), unit.right()]
+        units.append(middle)
+    # SOURCE STRAP
+    # It carries most of its side's current in from the degeneration at its outer end, so m3 runs
+    # over it through the degeneration drops.
+    drops = [middle + step for middle in units for step in DEGENERATION_VIAS]
+    y = load_rows["source"]
+    d.rect("m3", min(xs + drops) - STUB / 2, y - STUB / 2, max(xs + drops) + STUB / 2, y + STUB / 2)
+    for x in xs:
+        if all(abs(x - drop) > 0.9 for drop in drops):
+            d.via2(x, load_rows["source"])
     rings = ends + [outer(pfet) + side * 2.0]
-    d.track(min(rings), max(rings), DEGENERATION_RING)
-    d.stub(outer(pfet) + side * 1.5, DEGENERATION_RING, BAND_TRACKS["vss"], bottom="m4")
-    d.track(min(ends + [outer(pfet)]), max(ends + [outer(pfet)]), BAND_TRACKS["vdd"])
+    d.track(min(rings), max(rings), degeneration_ring)
+    d.stub(outer(pfet) + side * 1.5, degeneration_ring, band_tracks["vss"], bottom="m4")
+    supply = (min(ends + [outer(pfet)]), max(ends + [outer(pfet)]))
 
     # KEEPER
     offset += widths["source"] + 3.0
-    sink = d.place("keeper_sink", at(offset, "keeper_sink"), BAND, mirror)
+    sink = d.place("keeper_sink", at(offset, "keeper_sink"), band, mirror)
     offset += widths["keeper_sink"] + 1.5
-    cascode = d.place("keeper_cascode", at(offset, "keeper_cascode"), BAND, mirror)
+    cascode = d.place("keeper_cascode", at(offset, "keeper_cascode"), band, mirror)
     count = len(sink.device.strips)
     strips = [kept if i % 2 == 0 else out for i in range(len(cascode.device.strips))]
     ends = [cascode.strip_x(i) for i, net in enumerate(strips) if net == kept]
-    sink.straps(["vss" if i % 2 == 0 else kept for i in range(count)], {"vss": KEEPER_ROWS["vss"], kept: KEEPER_ROWS["kp"]},
+    sink.straps(["vss" if i % 2 == 0 else kept for i in range(count)], {"vss": keeper_rows["vss"], kept: keeper_rows["kp"]},
                 extend={kept: ends})
-    cascode.straps(strips, {out: KEEPER_ROWS["out"], kept: KEEPER_ROWS["kp"]})
+    cascode.straps(strips, {out: keeper_rows["out"], kept: keeper_rows["kp"]})
     for index in (0, count // 2, count - 1):
-        d.stub(sink.strip_x(index), KEEPER_ROWS["vss"], BAND)
-    d.stub(cascode.strip_x(strips.index(out)), TRACKS[out], KEEPER_ROWS["out"], top="m2", bottom="m4")
+        d.stub(sink.strip_x(index), keeper_rows["vss"], band)
+    drain = cascode.strip_x(strips.index(out))
+    drop = d.clear(drain)
+    d.stub(drop, TRACKS[out], keeper_rows["out"], top="m2", bottom="m4")
+    d.strap(min(drain, drop), max(drain, drop), keeper_rows["out"])
     vbk = sink.gates(["vbk"] * (count - 1), {"vbk": 0})["vbk", "top"]
     # vcas comes up at a segment boundary, clear of the drivers, and picks up the gates on both sides
-    boundary = PITCH * (math.ceil(outer(cascode) / PITCH) if side < 0 else math.floor(outer(cascode) / PITCH))
-    column = boundary + side * 2.5
+    column = boundary(outer(cascode), -side) + side * 2.5
     rows = cascode.gates(["vcas"] * (len(strips) - 1), {"vcas": 0}, extend={"vcas": [column]})
-    d.stub(sink.x((sink.device.x0 + sink.device.x1) / 2), vbk, BAND_TRACKS["vbk"])
+    d.stub(sink.x((sink.device.x0 + sink.device.x1) / 2), vbk, band_tracks["vbk"])
     d.stub(column, TRACKS["vcas"], max(rows.values()), top="m2", bottom="m4")
     for y in rows.values():
         d.via2(column, y)
@@ -598,72 +771,227 @@ def load_half(d, centre, side):
     # The cascode's ring is too short for a stack beside its drain stub, so it joins the sink's ring on m2.
     ring = cascode.x(cascode.device.ring[0][2] - 0.25)
     join = inner(sink) + side * 2.0
-    d.via1(ring, BAND, vertical=False)
-    d.strap(min(ring, join), max(ring, join), BAND)
+    d.via1(ring, band, vertical=False)
+    d.strap(min(ring, join), max(ring, join), band)
     pieces.append(tuple(sorted((inner(sink), outer(cascode) + side * 1.5))))
-    d.stub(outer(cascode) + side * 1.0, BAND, BAND_TRACKS["vss"], bottom="m4")
+    d.stub(outer(cascode) + side * 1.0, band, band_tracks["vss"], bottom="m4")
     for x0, x1 in pieces:
-        d.track(x0, x1, BAND)
-    return outer(cascode), gap, tap_y
+        d.track(x0, x1, band)
+    return dict(outer=outer(cascode), gap=gap, tap=tap_y, sense=sense, supply=supply, units=units)
 
 
 def instance_names(gains):
-    """Schematic names of the segments in row order: the transconductor numbers them xs1 to xs15
-    by gain pin (g0 first), and each pin's segments are taken from left to right."""
+    """Schematic names of the segments in drawing order: the transconductor numbers them xs1 to xs15
+    by gain pin (g0 first), and each pin's segments are taken bottom row first, left to right."""
     first = {"g0": 1, "g1": 2, "g2": 4, "g3": 8}
     names = []
     for gain in gains:
-        if gain is None:
-            names.append(None)
-        else:
+        if gain in first:
             names.append(f"xs{first[gain]}")
             first[gain] += 1
+        else:
+            names.append(None)
     return names
+
+
+def reserved_band(cells):
+    """Height of the band kept beside each row for the next revision's devices, laid side by side."""
+    sizes = []
+    for name, (_, _, count) in RESERVED.items():
+        (x0, y0), (x1, y1) = cells[name].bounding_box()
+        sizes += [(x1 - x0, y1 - y0)] * count
+    width = sum(w for w, h in sizes) + RESERVED_GAP * (len(sizes) + 1)
+    rows = math.ceil(width / PITCH)
+    return rows * (max(h for w, h in sizes) + RESERVED_GAP) + RESERVED_GAP, width, rows
+
+
+def trunk_gaps():
+    """Where each input trunk breaks for the risers that cross it, in the spine."""
+    clear = VSS_RISER / 2 + 1.6
+    return {"inn": (CENTRE - clear, CENTRE + clear), "inp": (CENTRE - clear, INPUT_RISERS["inn"] + INPUT_WIDTH / 2 + 1.6)}
+
+
+# WIRING BUDGET
+# Currents at full gain and typical bias, for the budget's densities and drops
+TAIL_CURRENT = 254e-6
+LOAD_CURRENT = 2.03e-3  # one load half at code 15
+KEEPER_CURRENT = 150e-6
+
+
+def wiring(active, feed, band, top, halves, kit):
+    """The drawn networks that the wiring budget judges, in um and A."""
+    port = band + 13.0  # input labels on the risers
+    inputs = {}
+    for net, x in INPUT_RISERS.items():
+        trunk = sum(TRUNKS[net]) / 2
+        item = feed[net]
+
+        def drop(kit, item=item):
+            return (kit.cuts("via2", item["via2"]) + kit.wire("m3", item["m3"], STUB) + kit.cuts("via3", item["via3"])
+                    + kit.wire("m4", item["m4"], DROP_WIDTH) + kit.cuts("via4", 1))
+        inputs[net] = dict(
+            x=x, risers={"bottom": port - trunk, "top": (top - trunk) - port}, riser_width=INPUT_WIDTH,
+            trunk_width=TRUNKS[net][1] - TRUNKS[net][0], segments=active, drop=drop,
+            strap_half=item["strap"] / 2, strap_width=STRAP, run_share=item["run"] / item["strap"], run_width=STUB,
+            taps=item["taps"], bridge=dict(low=trunk_gaps()[net][0] - 1.35, high=trunk_gaps()[net][1] + 1.35, vias=len(BRIDGE_VIAS)),
+            fingers=DEVICES["pair"][1]["nf"] // 2)
+    outputs = {}
+    for side, net in ((-1, "xp"), (1, "xn")):
+        x, y = halves[side]["sense"]
+        outputs[net] = dict(
+            sense=x, riser=OUTPUT_RISERS[net],
+            drop_length=y - TRACKS[net], drop_width=SENSE_WIDTH, drop_vias=len(SENSE_VIAS),
+            stub_length=TRACKS[net] - CASCODE_ROWS[net], stub_width=STUB,
+            riser_length=top - 2 * TRACKS[net], riser_width=RISER, riser_vias=2,
+            track_width=OUTPUT_WIDTH, segments=active)
+    strap = sum(VSS_STRAP) / 2
+    ground = dict(
+        strap=[("m5", VSS_STRAP[1] - VSS_STRAP[0]), ("m4", VSS_TRACKS[0][1] - VSS_TRACKS[0][0])],
+        segments=active, ends=(-BAR / 2, END + BAR / 2), tail_current=TAIL_CURRENT,
+        riser=dict(x=CENTRE, width=VSS_RISER, length=top - 2 * strap),
+        bar=[("m4", BAR), ("m5", BAR)], bar_length=top - 2 * strap)
+    units = {}
+    for side, name in ((-1, "left"), (1, "right")):
+        units[name] = [(x, LOAD_CURRENT / 2) for x in halves[side]["units"]]
+    supply = dict(port=CENTRE, width=VDD_WIDTH, vias=len(DEGENERATION_VIAS), halves=units)
+    bar = TAIL_CURRENT * len(active["top"]) / 2
+    # m2 and m3 share the load's source strap current by their conductance
+    conductance = {"m2": STRAP / kit.sheet["m2"], "m3": STUB / kit.sheet["m3"]}
+    source = {layer: value / sum(conductance.values()) for layer, value in conductance.items()}
+    wires = [
+        ("load vdd track", "m4", VDD_WIDTH, LOAD_CURRENT),
+        ("output track", "m4", OUTPUT_WIDTH, LOAD_CURRENT),
+        ("load drain stub", "m3", STUB, LOAD_CURRENT / 8),
+        ("load source strap m2", "m2", STRAP, LOAD_CURRENT * source["m2"]),
+        ("load source strap m3", "m3", STUB, LOAD_CURRENT * source["m3"]),
+        ("vss bar", "m5", BAR, bar),
+        ("band vss track", "m4", TRACK, KEEPER_CURRENT),
+    ]
+    cuts = [
+        ("degeneration via1", "via1", len(DEGENERATION_VIAS), LOAD_CURRENT / 2),
+        ("degeneration via2", "via2", len(DEGENERATION_VIAS), LOAD_CURRENT / 2),
+        ("degeneration via3", "via3", len(DEGENERATION_VIAS), LOAD_CURRENT / 2),
+        ("load drain via3", "via3", 8, LOAD_CURRENT),
+        ("tail stack via2", "via2", 4, TAIL_CURRENT),
+    ]
+    return dict(inputs=inputs, outputs=outputs, ground=ground, supply=supply, wires=wires, cuts=cuts)
 
 
 # CORE
 def main():
-    d = Drawing({name: Device(name, cell) for name, cell in make_cells().items() if name in DEVICES})
-    gains = [None] + [GAIN_PIN[group] for group in ORDER] + [None]
-    inputs = [segment(d, index * PITCH, gain, name) for index, (gain, name) in enumerate(zip(gains, instance_names(gains)))][1]
-    end = SEGMENTS * PITCH
-    centre = end / 2
-    (left, left_gap, tap_y), (right, right_gap, _) = (load_half(d, centre, side) for side in (-1, 1))
+    cells = make_cells()
+    devices = {name: Device(name, cells[name]) for name in DEVICES}
+    reserve, reserve_width, reserve_rows = reserved_band(cells)
+    band = ROW_TOP + reserve + 1.5
+    top = band + BAND_HEIGHT + reserve + ROW_TOP
+    d = Drawing(devices)
+    mirrors = {"bottom": lambda y: y, "top": lambda y: top - y}
 
-    # TRACKS
-    for net, y in TRACKS.items():
-        if net in LOCAL:
-            for index in range(1, SEGMENTS - 1):
-                d.track(index * PITCH + 0.3, (index + 1) * PITCH - 0.3, y)
-        elif net in SHORT:
-            xs = [x for x, y0, y1 in d.stubs if abs(y0 - y) < 1e-6 or abs(y1 - y) < 1e-6]
-            d.track(min(xs) - 0.5, max(xs) + 0.5, y)
-            d.label(net, "m4", min(xs), y)
-        else:
-            d.track(0, end, y)
-            d.label(net, "m4", 0.4, y)
-    d.track(left_gap - 0.3, right_gap + 0.3, BAND_TRACKS["vgp"])
-    d.label("vgp", "m4", left_gap, BAND_TRACKS["vgp"])
-    d.track(left - 1.5, right + 1.5, BAND_TRACKS["vbk"])
-    d.label("vbk", "m4", left - 1.0, BAND_TRACKS["vbk"])
-    d.label("tap", "m2", centre, tap_y)
-    for net, y in inputs.items():
-        d.label(net, "m2", PITCH, y)
+    # SEGMENTS
+    order = [(row, index, gain) for row, gains in ROWS.items() for index, gain in enumerate(gains)]
+    active = {row: [] for row in ROWS}
+    for (row, index, gain), name in zip(order, instance_names([gain for _, _, gain in order])):
+        cell = Drawing(devices, f"segment_{row}_{index}")
+        segment(cell, None if gain == "dummy" else gain, name, inner=gain == "dummy")
+        if gain not in (None, "dummy"):
+            active[row].append(column_x(index) + PITCH / 2)
+            feed = cell.feed
+        if row == "bottom":
+            d.blocked += [column_x(index) + x for x, y0, y1 in cell.stubs if y1 > TRACKS["vcas"]]
+        origin = (column_x(index), mirrors[row](0))
+        d.cell.add(gdstk.Reference(cell.cell, origin, x_reflection=row == "top"))
+
+    # SPINE
+    # The row's lines cross the gap at the centre. inn rises through a gap in the inp trunk,
+    # which passes under it on m4.
+    left, right = column_x(COLUMNS // 2) - SPINE, column_x(COLUMNS // 2)
+    for row, y in mirrors.items():
+        for net in GLOBAL:
+            d.rect("m4", left, y(TRACKS[net] - TRACK / 2), right, y(TRACKS[net] + TRACK / 2))
+        for y0, y1 in VSS_TRACKS:
+            d.rect("m4", left, y(y0), right, y(y1))
+        for net in ("xp", "xn"):
+            d.rect("m4", left, y(TRACKS[net] - OUTPUT_WIDTH / 2), right, y(TRACKS[net] + OUTPUT_WIDTH / 2))
+        d.rect("m5", left, y(VSS_STRAP[0]), right, y(VSS_STRAP[1]))
+        for net, (low, high) in trunk_gaps().items():
+            y0, y1 = TRUNKS[net]
+            d.rect("m5", left, y(y0), low, y(y1))
+            d.rect("m5", high, y(y0), right, y(y1))
+            d.rect("m4", low - 1.35, y(y0), high + 1.35, y(y1))
+            for x in (low - 0.75, high + 0.75):
+                for step in BRIDGE_VIAS:
+                    d.via4(x, y((y0 + y1) / 2 + step))
+        d.rect("m2", left, y(VBN - STRAP / 2), right, y(VBN + STRAP / 2))
+
+    # LOAD
+    halves = {side: load_half(d, CENTRE, side, band) for side in (-1, 1)}
+    degeneration_ring, band_tracks, _, _ = band_rows(band)
+    d.track(halves[-1]["gap"] - 0.3, halves[1]["gap"] + 0.3, band_tracks["vgp"])
+    d.label("vgp", "m4", halves[-1]["gap"], band_tracks["vgp"])
+    d.track(halves[-1]["outer"] - 1.5, halves[1]["outer"] + 1.5, band_tracks["vbk"])
+    d.label("vbk", "m4", halves[-1]["outer"] - 1.0, band_tracks["vbk"])
+    d.label("tap", "m2", CENTRE, halves[-1]["tap"])
+    d.rect("m4", halves[-1]["supply"][0], degeneration_ring + 0.7, halves[1]["supply"][1], degeneration_ring + 0.7 + VDD_WIDTH)
+    d.label("vdd", "m4", CENTRE, band_tracks["vdd"])
+
+    # OUTPUTS
+    # Each output's risers join the two rows' tracks over its resistor end, the sense point.
+    for side, net in ((-1, "xp"), (1, "xn")):
+        x = OUTPUT_RISERS[net]
+        reach = max(OUTPUT_WIDTH, 1.42) / 2  # covers the via4s' met5 pads on a narrow track
+        low, high = TRACKS[net] - reach, top - TRACKS[net] + reach
+        d.rect("m5", x - RISER / 2, low, x + RISER / 2, high)
+        for track in (TRACKS[net], top - TRACKS[net]):
+            for offset in (-0.8, 0.8):
+                d.via4(x + offset, track)
+        x, y = halves[side]["sense"]
+        d.label(net, "m3", x, y - 1.0)
+
+    # INPUTS
+    for net, x in INPUT_RISERS.items():
+        d.rect("m5", x - INPUT_WIDTH / 2, TRUNKS[net][0], x + INPUT_WIDTH / 2, top - TRUNKS[net][0])
+        d.label(net, "m5", x, band + 13.0)
+
+    # ROW ENDS
+    # Every line that the rows share rises between them at both ends, beside the inner edge of the end dummies.
+    for index, net in enumerate(GLOBAL + ["vbn"]):
+        x = PITCH - 1.2 - 0.7 * index
+        layer = "m2" if net == "vbn" else "m4"
+        height = VBN if net == "vbn" else TRACKS[net]
+        for column, edge in ((x, PITCH), (END - x, END - PITCH)):
+            d.stub(column, height, top - height, top=layer, bottom=layer)
+            for y in (height, top - height):
+                if net == "vbn":
+                    d.strap(min(column, edge), max(column, edge), y)
+                else:
+                    d.track(min(column, edge) - 0.3 * (column < edge), max(column, edge) + 0.3 * (column > edge), y)
+        d.label(net, layer, PITCH - 0.3, height)
 
     # GROUND
-    for y0, y1 in VSS_TRACKS:
-        d.rect("m4", 0, y0, end, y1)
-    d.track(0, end, BAND_TRACKS["vss"])
-    d.label("vss", "m4", 0.4, TAIL_RING)
-    for index in range(SEGMENTS + 1):
-        x = min(index * PITCH + 1.0, end - 1.0)
-        d.stub(x, TAIL_RING, CASCODE_RING, bottom="m4")
-    for x in (2.5, end - 2.5):
-        d.stub(x, CASCODE_RING, BAND_TRACKS["vss"], bottom="m4")
+    # The tails' straps meet on the centre line, where the port sits halfway between the rows,
+    # and bars join them at both ends.
+    d.rect("m5", CENTRE - VSS_RISER / 2, VSS_STRAP[0], CENTRE + VSS_RISER / 2, top - VSS_STRAP[0])
+    d.label("vss", "m5", CENTRE, top / 2)
+    for x0, x1 in ((-BAR, 0.0), (END, END + BAR)):
+        d.rect("m4", x0, 0.0, x1, top)
+        d.rect("m5", x0, VSS_STRAP[0], x1, top - VSS_STRAP[0])
+        for y in mirrors.values():
+            for step in (-2.4, -0.8, 0.8, 2.4):
+                d.via4((x0 + x1) / 2, y(sum(VSS_STRAP) / 2 + step))
+    d.rect("m4", -BAR, band_tracks["vss"] - TRACK / 2, END + BAR, band_tracks["vss"] + TRACK / 2)
 
     library = gdstk.Library("core", unit=1e-6, precision=5e-9)
     library.add(d.cell.flatten())
     library.write_gds(str(OUT / "core.gds"))
+
+    # WIRING BUDGET
+    kit = budget.read_kit(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    result, worst = budget.figures(wiring(active, feed, band, top, halves, kit), kit)
+    for line in budget.report(result, worst):
+        print(line)
+    (x0, y0), (x1, y1) = d.cell.bounding_box()
+    print(f"core: {x1 - x0:.1f} um by {y1 - y0:.1f} um; reserved band {reserve:.1f} um high "
+          f"({reserve_rows} row, {reserve_width:.1f} um of cells a segment)")
 
 
 if __name__ == "__main__":
