@@ -14,7 +14,20 @@ Fix
 
 After both changes (build/run/g_headroom, schematic) the output tail keeps 47.8 mV at slow_cold and 36.5 mV at slow_hot, and the CMFB tail more. The locked headroom row gives 47.8 mV at slow_cold, and tail_currents 1.7 % to 4.9 %, the largest being the output tail at slow_hot.
 
-Not fixed
----------
+Output tail and its replica
+---------------------------
 
-signal_headroom is still missed by the output-stage bias replica (bias xm10), which keeps 39.5 mV at slow_cold and 20.7 mV at slow_hot. Its cascode xm24 takes vcmref at its gate and is a single 4 um finger of the output pair's old density, so it sits one VGS under 8/15 of vdd. A wider xm24, to the 48/0.3 um pair's density, would raise that drain by about 50 mV. It belongs to the output-stage bias section of the bias block, which this revision did not change.
+The output-stage bias replica (bias xm10) then kept 39.5 mV at slow_cold and 20.7 mV at
+slow_hot, and 5 mV at iref 60 uA, slow_hot. Two changes mend it:
+
+- The output tail is 480/0.5 um (40 fingers) and xm10 23/0.5 um, the same ratio at half the
+  current density, so their VDSAT falls from 150 mV to 123 mV at slow_hot.
+- The replica cascode xm24 is two 4 um fingers, near the density of the 48/0.3 um output
+  pair's fingers, so xm10's drain no longer sits below the output tail's node.
+
+After both (``signoff sim signoff/thovra.toml headroom --corner C --schematic``, build/run/hr_*4),
+signal_headroom gives 109 mV typical, 73.7 mV slow_cold, 71.0 mV slow_hot and 77.4 mV
+fast_hot, and tail_currents 0.8 % to 3.5 %. At iref 60 uA the worst devices are then the CMFB
+tail (cmfb xm3, 39.0 mV at slow_hot) and a load unit (segment xm8 at code 1, 37.9 mV at
+fast_hot), whose currents rise with iref; that miss stays in signoff/pending under
+signal_headroom_iref.
