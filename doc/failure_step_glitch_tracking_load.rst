@@ -13,7 +13,7 @@ exact copy, 10.5 um caps                           310        578        337    
 falling pfet gate leads, pfet sink at 3x           505
 falling pfet gate leads, pfet sink at 2x           158
 with the trim, Miller, bias and CMFB changes       162        396        217       202
-centre-tap capacitor 8.2 pF instead of 4 pF        158
+centre-tap capacitor 8.2 pF instead of 4 pF        158        386
 =================================================  =========  =========  ========  ==========
 
 The runs are build/run/glitch0 to glitch5, build/run/g_glitch and build/run/gl_ty64, in that order. At fast_hot the second run was refused by the post script because the core common mode still moved 1.16 mV in the 40 ns before the step from 8 to 9. The differential figure is 0 mV wherever the run was read, because the schematic is symmetric and the input is zero. Every row is the largest excursion over the bench's steps, and the steps between mute and full gain set it.
@@ -26,4 +26,4 @@ The pfet and nfet pairs of a segment do not commutate together. At typical the p
 Not fixed
 ---------
 
-Aligning the crossings is the next attempt (doc/steering_crossings.rst). A larger centre-tap capacitor does not help: 8.2 pF (64 um square) gave 158 mV at typical against 162 mV, so the excursion is not the tap's charge, and it took the CM loop to 51.7 deg (49.3 deg in mute) at fast_hot (build/run/cm_fh64). The 4 pF capacitor stays.
+Aligning the crossings is the next attempt (doc/steering_crossings.rst). A larger centre-tap capacitor does not help: 8.2 pF (64 um square) gave 158 mV at typical against 162 mV and 386 mV at slow_cold against 396 mV, so the excursion is not the tap's charge, and it took the CM loop to 51.7 deg (49.3 deg in mute) at fast_hot (build/run/cm_fh64). The 4 pF capacitor stays.
