@@ -281,14 +281,115 @@ worked through while choosing what each check must catch.
      - Both circuit faults aim at the model bench, which takes about 45 s a corner.
      - CI time in the README.
 
-Open after the revision
------------------------
+Review of the drawn core and of the second revision
+---------------------------------------------------
 
-- The code-step glitch and the late start-up bump share one cause: every code step changes
-  the current that the pfet sources supply, so vgp must move, and the CMFB amplifier slews it
-  slowly. A load whose current does not change with the code would remove both. One form
-  sends an off segment's current into xp and xn as common mode (its two drains joined, then
-  split by a matched pair) instead of into vdd, which also holds the load sources'
-  output resistance constant over the codes. It changes the architecture, so it gets the
-  same review before it is built.
-- The crossing runs found one miss, which was mended (doc/crossings.rst).
+The drawn core passed every locked row on its capacitance-only extraction. Its review put the
+wiring's resistance back from the drawn geometry and traced the code-step glitch, and a
+second review worked the proposed revision through at the worst corners. Figures below are
+from the runs named in the design notes and in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With the wiring's resistance of the one-row core put back, full-gain noise reached
+       3.11 nV/rtHz at fast_hot and the lowest bandwidth 179 MHz; the tails starved along a
+       ground fed from one end and the step error reached 0.90 dB.
+     - serious
+     - Two rows of segments about the load, fed from the centre: m5 input trunks to each
+       segment's gate straps at their middle, a centre vss riser, via arrays at every
+       segment, xp and xn taken to the gain resistor's ends (doc/wiring_budget.rst).
+     - The layout script's wiring budget (layout/budget.py, tests/test_wiring_budget.py);
+       the rc record (doc/rc_record.rst); core.toml.
+   * - D2
+     - One pair of load sources followed a current that changes with the code, so a code
+       step moved the core common mode by up to 816 mV.
+     - serious
+     - Load units in every segment, steered by pfet_01v8_lvt cascodes with the segment; the
+       CMFB amplifier drives only trim sources (doc/failure_step_glitch_tracking_load.rst).
+     - Rows step_glitch_cm and step_glitch_diff (still missed, signoff/pending), and
+       power_every_code.
+   * - D3
+     - The gate driver made before it broke, so about fifteen segments conducted for 10 ns
+       at mixed steps.
+     - serious
+     - The turn-off crossing now leads the turn-on crossing by about 3 ns at every corner
+       (break before make), not yet within 1 ns, and a segment's pfet and nfet crossings
+       differ by up to several ns (doc/steering_crossings.rst).
+     - step_gain bench and row step_gain_excursion (missed at slow_cold and fast_hot,
+       signoff/pending).
+   * - D4
+     - The g3 line ran beside xp (21.1 fF against 1.36 fF to xn), which set the
+       differential code-step glitch.
+     - serious
+     - Pin lines run away from xp and xn, with coupling to both equal within 10 %
+       (doc/failure_pin_line_coupling.rst).
+     - The wiring budget's coupling figure; step_glitch_diff on the extracted core.
+   * - D5
+     - At power-up xp and xn sat at ground for half a microsecond while the CMFB amplifier
+       slewed vgp.
+     - serious
+     - The load units follow the bias from power-up, and a weak start-up device from vdd,
+       gated by vgl, pulls vgp up until the CMFB amplifier takes over (cmfb xm10).
+     - Row startup at every corner.
+   * - D6
+     - With the input common mode missing, the start-up clamp sent iref into vbr and the
+       bias ran away; the supply peaked at 28.5 mA when the common mode returned.
+     - serious
+     - The clamp returns into the reference device's drain (doc/failure_bias_missing_cm.rst).
+     - Startup case with the input common mode arriving 1 us late; row
+       startup_peak_current.
+   * - D8
+     - At iref 60 uA the keeper-bias pfet cascode lost saturation and no row judged iref
+       off its nominal.
+     - moderate
+     - iref specified from 40 uA to 60 uA; keeper and pfet cascode bias resized
+       (doc/failure_bias_iref_range.rst).
+     - Row signal_headroom_iref (missed at 60 uA by the CMFB tail and a load unit,
+       signoff/pending).
+   * - E1
+     - The pfet stack did not fit under 3/5 of vdd at slow_hot.
+     - serious
+     - Core common mode at 8/15 of vdd, 64/0.35 um pfet cascodes, 80 mV of degeneration;
+       the output pair, output tail and CMFB pair resized for the lower common mode
+       (doc/failure_low_core_cm_margins.rst).
+     - signal_headroom at every corner, with every unit and pfet cascode judged.
+   * - E2
+     - Returning the off unit into the off segment's input drains injects charge at every
+       step.
+     - serious
+     - The off unit goes to ground through its own cascode.
+     - power_every_code states the cost (mute draws the most).
+   * - E3
+     - The charge that the two commutations leave unbalanced lands on a high-impedance
+       common mode.
+     - serious
+     - A 4 pF centre-tap capacitor, counted in the CM loop; a larger one was tried and does
+       not lower the glitch.
+     - cmloop rows at every corner, mute included; glitch bench.
+   * - E6
+     - A whole-loop transient would cost about 16 minutes a corner on Magic's netlist of
+       every finger.
+     - moderate
+     - The sign-off simulates a merged-finger copy of Magic's netlist
+       (doc/merged_netlist.rst).
+     - The recorded comparison at typical; CI time in the README.
+
+Open after the second revision
+------------------------------
+
+- The code-step common-mode glitch (162 mV to 396 mV on the schematic) and the gain excursion
+  through single-code steps (2.70 dB at slow_cold) are still missed. Both come from the skew
+  between a segment's pfet and nfet crossings. Aligning the two ramp copies' gate loads is
+  the next attempt.
+- Three figures of the wiring budget miss (signoff/pending): the inp line to its farthest
+  gate, the output resistance from a cascode drain to the sense point, and the tail rise
+  over the vss port.
+- The crossing runs of doc/crossings.rst are those of the first revision, on the schematic.
