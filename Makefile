@@ -44,12 +44,12 @@ sim-all: netlist
 	done
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
-# Run by hand on the schematic and recorded in doc/crossings.rst; not part of the sign-off.
+# Run by hand on the extracted core and recorded in doc/crossings.rst; not part of the sign-off.
 CROSSINGS := slow_cold_high,fast_hot_low,fast_cold,slow_hot_passives_low,slow_cold_passives_low,fast_hot_passives_high
 
 crossings: netlist
-	for bench in gain noise steps cmloop headroom startup function; do \
-		$(SIGNOFF) sim signoff/crossings/thovra.toml $$bench --corner $(CROSSINGS) --schematic --samples 0 -j $(JOBS) \
+	for bench in gain noise steps cmloop headroom startup function glitch; do \
+		$(SIGNOFF) sim signoff/crossings/thovra.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 			--out build/crossings/$$bench > build/crossings.$$bench.log || exit 1; \
 		grep -E "^$$bench " build/crossings.$$bench.log; \
 	done
