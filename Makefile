@@ -39,7 +39,7 @@ sim: netlist
 	$(SIGNOFF) sim signoff/thovra.toml function --corner typical
 
 sim-all: netlist
-	for bench in noise gain steps cmloop headroom power startup glitch function; do \
+	for bench in noise gain steps cmloop headroom power startup glitch step_gain function; do \
 		$(SIGNOFF) sim signoff/thovra.toml $$bench --corner typical || exit 1; \
 	done
 
