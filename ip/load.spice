@@ -2,10 +2,10 @@
 .subckt load xp xn tap vgp vdd vss
 
 * GAIN RESISTOR
-* two 158 ohm halves; the centre tap senses the output common mode. Shorter than the
-* first cut's 180 ohm for bandwidth at slow_hot once the core is extracted
-xr1 xp tap vss sky130_fd_pr__res_high_po w=5.73 l=1.5
-xr2 tap xn vss sky130_fd_pr__res_high_po w=5.73 l=1.5
+* two 141 ohm halves; the centre tap senses the output common mode. The extracted core's
+* wiring on xp and xn left 401 MHz at slow_hot with 158 ohm, so full gain pays for bandwidth.
+xr1 xp tap vss sky130_fd_pr__res_high_po w=5.73 l=1.2
+xr2 tap xn vss sky130_fd_pr__res_high_po w=5.73 l=1.2
 
 * TRIM SOURCES
 * The segments' load units carry the tail current, so these supply only the keepers' 25 uA
