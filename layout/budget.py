@@ -178,7 +178,8 @@ def output_figures(geometry, kit):
         def track(a, b):
             return kit.wire("m4", abs(a - b), line["track_width"])
 
-        drop = kit.wire("m3", line["drop_length"], line["drop_width"]) + kit.cuts("via3", line["drop_vias"])
+        drop = (kit.wire(line.get("drop_layer", "m3"), line["drop_length"], line["drop_width"])
+                + kit.cuts(line.get("drop_cut", "via3"), line["drop_vias"]))
         stub = (kit.cuts("via1", 1) + kit.cuts("via2", 1) + kit.wire("m3", line["stub_length"], line["stub_width"])
                 + kit.cuts("via3", 1))
         riser = kit.wire("m5", line["riser_length"], line["riser_width"]) + 2 * kit.cuts("via4", line["riser_vias"])

@@ -18,6 +18,8 @@ NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 RES = "sky130_fd_pr__res_high_po_5p73"
+RES_UNIT = "sky130_fd_pr__res_high_po_1p41"
+RES_MILLER = "sky130_fd_pr__res_high_po_0p35"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 ONE_SIDE = dict(topc=1, botc=0, viagb=100)  # gates contacted on top, ring on metal along its bottom
 DEVICES = {
@@ -28,27 +30,26 @@ DEVICES = {
     "inverter_n": (NFET, dict(w=0.42, l=0.15, nf=1, **ONE_SIDE)),
     "pull": (NFET_LVT, dict(w=0.42, l=0.15, nf=1, **ONE_SIDE)),
     "sink": (NFET_LVT, dict(w=1.5, l=1, nf=1, **ONE_SIDE)),
+    "drive_sink": (NFET_LVT, dict(w=3, l=1, nf=1, **ONE_SIDE)),  # pfet gates' ramp sink
+    "bias_sink": (NFET_LVT, dict(w=0.5, l=1, nf=1, **ONE_SIDE)),  # pfet gates' limiter bias
     "switch": (PFET, dict(w=2, l=0.15, nf=1, **ONE_SIDE)),
     "limiter": (PFET_LVT, dict(w=4, l=0.5, nf=3, **ONE_SIDE)),
     "limiter_bias": (PFET_LVT, dict(w=4, l=0.5, nf=1, **ONE_SIDE)),
     "clamp": (NFET_LVT, dict(w=2, l=0.15, nf=1, **ONE_SIDE)),
     "ramp": (MIM, dict(w=12, l=12)),
-    "keeper_cascode": (NFET_LVT, dict(w=6, l=0.15, nf=2, **ONE_SIDE)),
-    "keeper_sink": (NFET_LVT, dict(w=2, l=2, nf=12, **ONE_SIDE)),
-    "source": (PFET, dict(w=15, l=1, nf=48, **ONE_SIDE)),
+    "ramp_pfet": (MIM, dict(w=10.5, l=10.5)),
+    "unit": (PFET, dict(w=12, l=1, nf=4, **ONE_SIDE)),
+    "unit_degeneration": (RES_UNIT, dict(l=2, viagb=100)),
+    "steering": (PFET_LVT, dict(w=8, l=0.35, nf=8, **ONE_SIDE)),
+    "keeper_cascode": (NFET_LVT, dict(w=2, l=0.15, nf=1, **ONE_SIDE)),
+    "keeper_sink": (NFET_LVT, dict(w=2, l=2, nf=2, **ONE_SIDE)),
+    "trim": (PFET, dict(w=6, l=0.5, nf=4, **ONE_SIDE)),
     "resistor": (RES, dict(l=1.5, viagb=100)),  # one 158 ohm half of R_L
-    "degeneration": (RES, dict(l=0.51, viagb=100)),  # two in parallel under each source
-    "miller": (MIM, dict(w=14, l=14)),
+    "miller": (MIM, dict(w=22, l=22)),
+    "miller_resistor": (RES_MILLER, dict(l=3.7, viagb=100)),
+    # The generator stops at 30 um unless told otherwise, and LVS compares one 45 um device.
+    "tap_cap": (MIM, dict(w=45, l=45, wmax=45, lmax=45)),
 }
-
-# Room kept in every segment for the next revision's devices: cell and count. Generated with
-# the others so that the reserved band follows their drawn size.
-RESERVED = {
-    "load_unit": (PFET, dict(w=8, l=1, nf=4, **ONE_SIDE), 2),
-    "load_degeneration": (RES, dict(l=1, viagb=100), 2),
-    "steering": (PFET_LVT, dict(w=8, l=0.35, nf=8, **ONE_SIDE), 4),
-}
-RESERVED_GAP = 1.5  # between reserved cells, and the n-well margin
 
 # FLOOR PLAN
 # Two rows of segments about the load, the top row mirrored. Every gain group is point-symmetric
@@ -93,8 +94,7 @@ def snap(value):
 def make_cells():
     OUT.mkdir(parents=True, exist_ok=True)
     with open(OUT / "cells.txt", "w") as listing:
-        cells = list(DEVICES.items()) + [(name, entry[:2]) for name, entry in RESERVED.items()]
-        for name, (generator, parameters) in cells:
+        for name, (generator, parameters) in DEVICES.items():
             words = " ".join(f"{key} {value}" for key, value in parameters.items())
             listing.write(f"{name} {generator} {words}\n")
     rcfile = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
@@ -318,14 +318,19 @@ RAMP_Y = 3.3  # bottom of the ramp capacitors, beside the tail
 RAMP_EXITS = (17.5, 18.5)  # m4 from the top and bottom plates, 1.34 um clear of the capacitor for m3
 TRACKS = {
     "vdd": 24.4, "goff": 29.6, "gon": 30.4, "gb": 31.2, "sn": 32.0, "pon": 32.8, "poff": 33.6, "pb": 34.4,
-    "vcas": 35.2, "g0": 25.2, "g1": 26.0, "g2": 26.8, "g3": 27.6, "xp": 42.0, "xn": 49.0,
+    "vcas": 35.2, "g0": 25.2, "g1": 26.0, "g2": 26.8, "g3": 27.6,
+    "hoff": 37.4, "hon": 38.2, "sh": 39.0, "qf": 39.8, "qn": 40.6, "pc": 41.4, "gc": 42.2, "gbc": 43.0,
+    "vbnc": 43.8, "vcr": 44.6, "vddz": 45.4, "xp": 61.6, "xn": 68.6, "vddu": 70.3, "vgl": 83.14,
 }
 INPUT_SPACING = 1.2  # between the two input straps, whose coupling counts twice
-VSS_TRACKS = [(0.5, 2.8), (19.35, 19.85)]
-LOCAL = {"goff", "gon", "gb", "sn", "pon", "poff", "pb"}  # tracks that stay within their segment
-GLOBAL = ["vdd", "vcas", "g0", "g1", "g2", "g3"]  # tracks joined between the rows at both ends
+VSS_TRACKS = [(0.5, 2.8), (19.35, 19.85), (36.15, 36.65), (71.8, 73.0)]
+LOCAL = {"goff", "gon", "gb", "sn", "pon", "poff", "pb",
+         "hoff", "hon", "sh", "qf", "qn", "pc", "gc", "gbc", "vbnc"}  # tracks that stay within their segment
+GLOBAL = ["vdd", "vcas", "g0", "g1", "g2", "g3", "vcr", "vddz", "vgl", "vddu"]  # joined between the rows at both ends
+NET = {"vddz": "vdd", "vddu": "vdd"}  # tracks that are copies of another net
+WIDTH = {"vddu": 1.6}  # tracks wider than TRACK
 OUTPUT_WIDTH = 1.0  # xp and xn tracks, narrow and 6 um apart, because their capacitance sets the bandwidth
-ROW_TOP = 50.0  # top of the xn track
+ROW_TOP = 84.5  # top of the load units' gate line
 VSS_STRAP = (-4.0, 5.2)  # m5 over the tails and beyond the row's edge
 TRUNKS = {"inn": (6.8, 10.6), "inp": (12.2, 16.0)}  # m5 input trunks over the tails
 FEED = {"inn": (-0.5, (-0.4, 0.0, 0.4)), "inp": (0.85, (-0.8, -0.4, 0.0))}  # drop beside the centre, via2s along the strap
@@ -333,7 +338,8 @@ DROP_VIAS = (15.2, 15.8, 16.4, 17.0)  # via3s down each drop, under the pair's d
 DROP_WIDTH = 0.6  # met4 from the via3s to the trunk
 BRIDGE_VIAS = (-0.8, 0.8)  # via4s at each end of a trunk's met4 bridge
 RISER = 3.4  # m5 risers of xp and xn
-OUTPUT_RISERS = {"xp": CENTRE - 17.2, "xn": CENTRE + 17.2}
+OUTPUT_RISERS = {"xp": CENTRE - 28.25, "xn": CENTRE + 28.25}  # over the gain resistor's outer ends
+VDD_RISERS = (CENTRE - 20.0, CENTRE + 20.0)  # m5 from the band's vdd track to both rows' unit vdd tracks
 INPUT_WIDTH = 3.2  # m5 input risers
 INPUT_RISERS = {"inp": CENTRE - 11.5, "inn": CENTRE + 11.5}
 VSS_RISER = 16.0  # m5 from the bottom row's vss strap to the top row's, on the centre line
@@ -354,6 +360,28 @@ DRIVER = {
 }
 RAMP = {-1: "gon", 1: "goff"}  # top plates; the bottom plates go to vcas
 GAP = 0.7  # between driver devices
+
+# PFET GATE DRIVER
+# The same ramp circuit on the vcr line, in a zone above vcas. hoff takes the place of gon, hon that
+# of goff, and the sinks are sized apart.
+PFET_DRIVER = {
+    -1: [("switch", ["qf", "vcr"], "gb"), ("limiter", ["qf", "hoff", "qf", "hoff"], "pc"), None,
+         ("drive_sink", ["sh", "vss"], "vbn"), ("pull", ["hoff", "sh"], "gb"), ("clamp", ["vcr", "hoff"], "vcr")],
+    1: [("clamp", ["vcr", "hon"], "vcr"), ("pull", ["hon", "sh"], "g"), ("bias_sink", ["pc", "vss"], "vbn"), None,
+        ("switch", ["qn", "vcr"], "g"), ("limiter", ["qn", "hon", "qn", "hon"], "pc"),
+        ("limiter_bias", ["vcr", "pc"], "pc")],
+}
+RAMP_PFET = {-1: "hoff", 1: "hon"}  # top plates; the bottom plates go to vcr
+ZONE_RING = 36.4  # ring line of the pfet gates' driver, on a vss track
+RAMP_PFET_Y = 49.4  # capacitors above the zone's tracks
+RAMP_PFET_EXITS = (47.6, 46.6)  # m4 from the top and bottom plates, below the capacitor
+COPIES = {"g": "gc", "gb": "gbc", "vbn": "vbnc"}  # the zone's own tracks for the row's driver inputs
+
+# LOAD UNITS
+UNIT_RING = 70.3  # on the unit vdd track, which ties the n-well
+UNIT_ROWS = {"up": 71.3, "drain": 72.4, "source": 73.7, "supply": 76.9}  # drain row on the unit vss track
+UNIT_CENTRE_GAP = 1.8  # each side of the centre, for the gate drops
+UNIT_RESISTOR_GAP = 2.0  # n-well to the degeneration's ring
 
 
 def pair_nets(vss=False):
@@ -377,9 +405,16 @@ def target(net, gain):
     return TRACKS[gain if net == "g" else net], "m4"
 
 
-def driver_device(d, key, x, strips, gate, gain):
+def pfet_target(net, gain):
+    """The same for the pfet gates' driver, whose row-wide inputs have copies in its own zone."""
+    if net == "vss":
+        return ZONE_RING, "m4"
+    return TRACKS[COPIES.get(net, net)], "m4"
+
+
+def driver_device(d, key, x, strips, gate, gain, ring=CASCODE_RING, targets=target):
     """One driver device with its left edge at x, and its stubs: first net, gate, second net."""
-    device = d.place(key, x, CASCODE_RING)
+    device = d.place(key, x, ring)
     first, second = strips[0], strips[1]
     left, right = device.left(), device.right()
     columns = {first: left + 0.1, "gate": (left + right) / 2, second: right - 0.1}
@@ -399,7 +434,7 @@ def driver_device(d, key, x, strips, gate, gain):
     net = gain if gate == "g" else gate
     gate_y = device.gates([net] * (len(strips) - 1), {net: 0}, extend={net: [columns["gate"]]})[net, "top"]
     for name, y in ((first, rows[first]), ("gate", gate_y), (second, rows[second])):
-        end, layer = target(gate if name == "gate" else name, gain)
+        end, layer = targets(gate if name == "gate" else name, gain)
         d.stub(columns[name], y, end, top=layer)
     if DEVICES[key][0] not in (PFET, PFET_LVT):
         ring = columns["vss"] if "vss" in strips else columns["gate"]
@@ -407,24 +442,36 @@ def driver_device(d, key, x, strips, gate, gain):
     return device
 
 
-def driver(d, x0, side, gain):
-    """One zone of the driver, from the segment's edge to the cascodes, and its ramp capacitor."""
+def driver(d, x0, side, gain, zone=None):
+    """One zone of a driver, from the segment's edge to the cascodes, and its ramp capacitor.
+    zone is None for the nfet gates' driver beside the cascodes, or "pfet" for the pfet gates' driver
+    above the nfet gates' tracks, whose capacitors sit above its devices."""
+    pfet = zone == "pfet"
+    ramp_key, plates, ring = ("ramp_pfet", RAMP_PFET, ZONE_RING) if pfet else ("ramp", RAMP, CASCODE_RING)
+    supply, bottom_plate = ("vddz", "vcr") if pfet else ("vdd", "vcas")
+    targets = pfet_target if pfet else target
+
     # RAMP CAPACITOR
-    # Both plates leave on m4 above the capacitor and rise on m3 at the zone's outer end, clear of its halo.
-    width = d.devices["ramp"].x1 - d.devices["ramp"].x0
+    # Both plates leave on m4 beside the capacitor and reach their tracks on m3 at the zone's outer end,
+    # clear of its halo.
+    width = d.devices[ramp_key].x1 - d.devices[ramp_key].x0
     edge = x0 + 3.5 if side < 0 else x0 + PITCH - 3.5
-    ramp = d.place("ramp", edge if side < 0 else edge - width, RAMP_Y, side > 0)
+    ramp = d.place(ramp_key, edge if side < 0 else edge - width, RAMP_PFET_Y if pfet else RAMP_Y, side > 0)
     plate, contact = (ramp.box(b) for b in ramp.device.plates)
     columns = [edge - side * 0.5, edge - side * 1.3]
-    for box, column, y in zip((plate, contact), columns, RAMP_EXITS):
+    for box, column, y in zip((plate, contact), columns, RAMP_PFET_EXITS if pfet else RAMP_EXITS):
         middle = (box[0] + box[2]) / 2
-        d.rect("m4", middle - 0.25, box[3] - 0.5, middle + 0.25, y + 0.25)
+        if pfet:
+            d.rect("m4", middle - 0.25, y - 0.25, middle + 0.25, box[1] + 0.5)
+        else:
+            d.rect("m4", middle - 0.25, box[3] - 0.5, middle + 0.25, y + 0.25)
         d.rect("m4", min(middle, column) - 0.25, y - 0.25, max(middle, column) + 0.25, y + 0.25)
-    d.stub(columns[0], RAMP_EXITS[0], TRACKS[RAMP[side]], bottom="m4")
-    d.stub(columns[1], RAMP_EXITS[1], TRACKS["vcas"], bottom="m4")
+    exits = RAMP_PFET_EXITS if pfet else RAMP_EXITS
+    d.stub(columns[0], exits[0], TRACKS[plates[side]], bottom="m4")
+    d.stub(columns[1], exits[1], TRACKS[bottom_plate], bottom="m4")
 
     # DEVICES
-    entries = DRIVER[side]
+    entries = (PFET_DRIVER if pfet else DRIVER)[side]
     widths = [d.devices[entry[0]].x1 - d.devices[entry[0]].x0 if entry else 1.5 for entry in entries]
     total = sum(widths) + GAP * (len(entries) - 1)
     x = x0 + 5.6 if side < 0 else x0 + PITCH - 5.6 - total
@@ -434,7 +481,7 @@ def driver(d, x0, side, gain):
             column = x + width / 2  # for the n-well, between the p-channel group and the rest
         else:
             key, strips, gate = entry
-            placed = driver_device(d, key, x, strips, gate, gain)
+            placed = driver_device(d, key, x, strips, gate, gain, ring, targets)
             if DEVICES[key][0] in (PFET, PFET_LVT):
                 wells.append(placed)
         x += width + GAP
@@ -442,11 +489,97 @@ def driver(d, x0, side, gain):
     # N-WELL
     nearest = min(wells, key=lambda p: min(abs(p.right() - column), abs(p.left() - column)))
     via = nearest.right() - 0.3 if nearest.right() < column else nearest.left() + 0.3
-    d.via1(via, CASCODE_RING, vertical=False)
-    d.strap(min(via, column), max(via, column), CASCODE_RING)
-    d.stub(column, CASCODE_RING, TRACKS["vdd"])
+    d.via1(via, ring, vertical=False)
+    d.strap(min(via, column), max(via, column), ring)
+    d.stub(column, ring, TRACKS[supply])
     left, right = min(p.left() for p in wells), max(p.right() for p in wells)
-    d.rect("nwell", left, CASCODE_RING - 0.265, right, max(p.y(p.device.y1) for p in wells))
+    d.rect("nwell", left, ring - 0.265, right, max(p.y(p.device.y1) for p in wells))
+
+
+def free_column(d, start, y0, y1, low=1.8, high=PITCH - 0.7, space=0.6):
+    """The x nearest start, between low and high, where an m3 stub from y0 to y1 clears every m3 shape."""
+    y0, y1 = sorted((y0, y1))
+    shapes = [p.bounding_box() for p in d.cell.polygons if (p.layer, p.datatype) == LAYER["m3"]]
+    shapes = [(b[0][0], b[1][0]) for b in shapes if b[0][1] < y1 + 0.6 and b[1][1] > y0 - 0.6]
+    for step in range(int((high - low) / 0.05) + 1):
+        for x in (start + step * 0.05, start - step * 0.05):
+            if low <= x <= high and all(x + space <= x0 or x - space >= x1 for x0, x1 in shapes):
+                return snap(x)
+    raise SystemExit(f"no free m3 column near {start:.2f} from {y0:.2f} to {y1:.2f}")
+
+
+def units(d, gain, instance):
+    """The load units, their degeneration and the pfet steering cascodes above the output tracks.
+    The on cascodes sit either side of the centre, where their gate lines meet and drop to the driver."""
+    centre = PITCH / 2
+    prefix = f"xgm/{instance}/"
+    width = {key: d.devices[key].x1 - d.devices[key].x0 for key in ("steering", "unit", "unit_degeneration")}
+    wells = []
+    gate_rows = {}
+    for side in (-1, 1):
+        mirror = side > 0
+        out, drain, source = ("xp", "up", "sp") if side < 0 else ("xn", "un", "sn")
+
+        def at(offset, key):
+            return centre - offset - width[key] if side < 0 else centre + offset
+
+        offset = UNIT_CENTRE_GAP
+        on = d.place("steering", at(offset, "steering"), UNIT_RING, mirror)
+        offset += width["steering"] + GAP
+        off = d.place("steering", at(offset, "steering"), UNIT_RING, mirror)
+        offset += width["steering"] + GAP
+        unit = d.place("unit", at(offset, "unit"), UNIT_RING, mirror)
+        offset += width["unit"] + UNIT_RESISTOR_GAP
+        resistor = d.place("unit_degeneration", at(offset, "unit_degeneration"), UNIT_RING + 1.0, mirror)
+        wells += [on, off, unit]
+
+        # DRAINS AND SOURCES
+        count = len(on.device.strips)
+        spans = on.straps([drain if i % 2 == 0 else out for i in range(count)], {drain: UNIT_ROWS["up"], out: UNIT_ROWS["drain"]})
+        ups = spans[drain]
+        ups += off.straps([drain if i % 2 == 0 else "vss" for i in range(count)], {drain: UNIT_ROWS["up"], "vss": UNIT_ROWS["drain"]})[drain]
+        low, high = (resistor.box(b) for b in resistor.device.terminals)
+        middle = (low[0] + low[2]) / 2
+        ups += unit.straps([source if i % 2 == 0 else drain for i in range(len(unit.device.strips))],
+                           {source: UNIT_ROWS["source"], drain: UNIT_ROWS["up"]}, extend={source: [middle]})[drain]
+        d.strap(min(ups) - 0.3, max(ups) + 0.3, UNIT_ROWS["up"])
+        # The on cascodes' drains drop straight to their output track, one stub a drain.
+        for index in range(1, count, 2):
+            d.stub(on.strip_x(index), UNIT_ROWS["drain"], TRACKS[out], top="m4", bottom="m2")
+        for index in range(1, count, 2):
+            d.stack(off.strip_x(index), UNIT_ROWS["drain"])
+
+        # DEGENERATION
+        for step in (-0.35, 0.35):
+            d.via1(middle + step, UNIT_ROWS["source"])
+            d.via1(middle + step, UNIT_ROWS["supply"])
+        d.strap(middle - 0.65, middle + 0.65, UNIT_ROWS["supply"])
+        d.stub(middle, UNIT_ROWS["supply"], TRACKS["vddu"], top="m4", bottom="m2")
+
+        # GATES
+        rows = on.gates(["hon"] * (count - 1), {"hon": 0}, extend={"hon": [centre]})
+        gate_rows["hon"] = rows["hon", "top"]
+        rows = off.gates(["hoff"] * (count - 1), {"hoff": 0.8}, extend={"hoff": [centre]})
+        gate_rows["hoff"] = rows["hoff", "top"]
+        y = unit.gates(["vgl"] * (len(unit.device.strips) - 1), {"vgl": 0})["vgl", "top"]
+        assert abs(y - TRACKS["vgl"]) < 0.001, "the vgl track must follow the units' gate strap"
+        for fraction in (0.3, 0.7):
+            d.stack(unit.left() + fraction * (unit.right() - unit.left()), y)
+        for device in (on, off, unit):
+            device.ring_vias([device.left() + 0.25, device.right() - 0.25])
+
+        # INNER NET NAMES
+        d.name(prefix + drain, "m2", ups[0], UNIT_ROWS["up"])
+        d.name(prefix + source, "m2", middle, UNIT_ROWS["source"])
+
+    # GATE DROPS
+    for net, start in (("hon", centre - 0.9), ("hoff", centre + 0.9)):
+        x = free_column(d, start, TRACKS[net], gate_rows[net], low=centre - 1.5, high=centre + 1.5)
+        d.stub(x, TRACKS[net], gate_rows[net], top="m2", bottom="m4")
+
+    # N-WELL
+    d.rect("nwell", min(p.left() for p in wells), UNIT_RING - 0.265, max(p.right() for p in wells),
+           max(p.y(p.device.y1) for p in wells))
 
 
 def segment(d, gain=None, instance=None, inner=False):
@@ -533,6 +666,15 @@ def segment(d, gain=None, instance=None, inner=False):
 
     for side in (-1, 1):
         driver(d, x0, side, gain)
+        driver(d, x0, side, gain, "pfet")
+    units(d, gain, instance)
+
+    # DRIVER INPUT COPIES
+    # The pfet gates' driver reads g, gb and vbn from its own tracks, each joined once to the row's.
+    for copy, (net, y, layer) in {"gc": (gain, TRACKS[gain], "m4"), "gbc": ("gb", TRACKS["gb"], "m4"),
+                                  "vbnc": ("vbn", VBN, "m2")}.items():
+        x = free_column(d, PITCH - 0.7, y, TRACKS[copy], low=PITCH / 2 + 4.0)
+        d.stub(x, y, TRACKS[copy], bottom=layer)
 
     # INNER NET NAMES
     prefix = f"xgm/{instance}/"
@@ -542,6 +684,10 @@ def segment(d, gain=None, instance=None, inner=False):
     for net in ("gon", "goff"):
         d.name(prefix + net, "m4", centre, TRACKS[net])
     for net in ("sn", "pb"):
+        d.name(prefix + "xdrv/" + net, "m4", centre, TRACKS[net])
+    for net in ("hon", "hoff"):
+        d.name(prefix + net, "m4", centre, TRACKS[net])
+    for net in ("sh", "pc"):
         d.name(prefix + "xdrv/" + net, "m4", centre, TRACKS[net])
 
     # INPUT FEED
@@ -604,7 +750,7 @@ def row_pieces(d, gain, inner):
     if dummy and not inner:
         return
     for net in GLOBAL:
-        d.track(0, PITCH, TRACKS[net])
+        d.track(0, PITCH, TRACKS[net], WIDTH.get(net, TRACK))
     if not dummy:
         for net in LOCAL:
             d.track(0.3, PITCH - 0.3, TRACKS[net])
@@ -621,163 +767,135 @@ def row_pieces(d, gain, inner):
 
 
 # LOAD AND KEEPERS
-# Mirrored about the row's centre line: the xp half on the left, the xn half on the right.
-SENSE_WIDTH = 3.0  # m3 from each resistor end down to its output track
-SENSE_VIAS = (-1.0, 0.0, 1.0)
-DEGENERATION_VIAS = (-2.0, -1.2, -0.4, 0.4, 1.2, 2.0)
-BAND_HEIGHT = 27.75  # from the band's ring line to the top of its vss track, with the gap to the row above
-VDD_WIDTH = 5.6  # the band's vdd track, which carries both halves' current, between the ring and vgp tracks
+# One band between the rows: the centre-tap capacitor on the centre line, and either side of it the
+# gain resistor half under its output riser, the keeper, the trim source and the Miller capacitor with
+# its resistor. The xp half is on the left, the xn half on the right.
+LOAD = {"resistor": 24.6, "keeper": 33.4, "trim": 41.6, "miller": 47.93, "miller_resistor": 73.3}  # inner edges from the centre
+BUS = 1.65  # m4 from the resistor's outer end to the keeper, the trim source and the Miller capacitor
+BUS_WIDTH = 1.0
+SINK_RING = 4.6  # the keeper's sink above its cascode
+BAND_TRACKS = {"vdd": 46.8, "vcas": 48.0, "vgp": 49.0, "vbk": 50.0, "vss": 51.5}
+BAND_WIDTH = {"vdd": 1.0, "vss": 1.0}
+BAND_HEIGHT = 53.5  # from the band's ring line to the top row's edge
+TAP_STACK = 24.1  # the tap strap's stack, between the capacitor and the left resistor
+RESISTOR_STACKS = (-2.5, -1.5, 1.5, 2.5)  # via1 to via3 at the sense end, clear of the riser's via4s
 
 
-def boundary(x, side):
-    """The nearest segment edge at or beyond x, leftwards for side -1 and rightwards for side 1."""
-    edges = sorted({column_x(i) for i in range(COLUMNS)} | {column_x(i) + PITCH for i in range(COLUMNS)})
-    return max(e for e in edges if e <= x) if side < 0 else min(e for e in edges if e >= x)
-
-
-def band_rows(band):
-    """Heights in the load band from its ring centre line."""
-    degeneration = band + 17.5
-    tracks = {"vdd": degeneration + 4.15, "vgp": degeneration + 7.0, "vbk": degeneration + 8.0,
-              "vss": degeneration + 9.0}
-    return degeneration, tracks, {"out": band + 1.0, "source": band + 14.8}, {"out": band + 4.5, "vss": band + 0.9, "kp": band + 1.9}
-
-
-def load_half(d, centre, side, band):
-    degeneration_ring, band_tracks, load_rows, keeper_rows = band_rows(band)
-    out, source, kept = ("xp", "sp", "kp") if side < 0 else ("xn", "sn", "kn")
+def load_half(d, side, band):
     mirror = side > 0
-    widths = {key: d.devices[key].x1 - d.devices[key].x0 for key in DEVICES}
+    out, kept = ("xp", "kp") if side < 0 else ("xn", "kn")
+    tracks = {net: band + y for net, y in BAND_TRACKS.items()}
+    bus = band + BUS
 
-    def at(inner, key):
-        return centre + inner if side > 0 else centre - inner - widths[key]
+    def at(key, cell=None):
+        cell = cell or {"keeper": "keeper_cascode"}.get(key, key)
+        width = d.devices[cell].x1 - d.devices[cell].x0
+        return CENTRE + LOAD[key] if side > 0 else CENTRE - LOAD[key] - width
 
-    def inner(device):
-        return device.left() if side > 0 else device.right()
-
-    def outer(device):
-        return device.right() if side > 0 else device.left()
-
-    pieces = []  # vss track pieces on the band's ring line
+    def along(distance):
+        return CENTRE + side * distance
 
     # GAIN RESISTOR HALF
-    offset = 1.0
-    resistor = d.place("resistor", at(offset, "resistor"), band, mirror)
-    bottom, top = (resistor.box(b) for b in resistor.device.terminals)
-    middle = (bottom[0] + bottom[2]) / 2
-    end = (bottom[1] + bottom[3]) / 2
-    # The resistor's outer end is the sense point, so its drop to the output track is wide.
-    d.rect("m3", middle - SENSE_WIDTH / 2, TRACKS[out], middle + SENSE_WIDTH / 2, end)
-    for step in SENSE_VIAS:
-        d.via1(middle + step, end)
-        d.via2(middle + step, end)
-        d.via3(middle + step, TRACKS[out])
-    sense = (middle, end)
-    tap_y = (top[1] + top[3]) / 2
-    d.via1(middle, tap_y)
-    d.strap(min(middle, centre), max(middle, centre), tap_y)
-    resistor.ring_vias([resistor.left() + 1.0, resistor.right() - 1.0])
-    pieces.append((resistor.left(), resistor.right()))
-    d.stub(outer(resistor) - side * 1.0, band, band_tracks["vss"], bottom="m4")
-
-    # MILLER CAPACITOR
-    offset += widths["resistor"] + 2.0
-    miller = d.place("miller", at(offset, "miller"), band + 2.5, not mirror)
-    plate, contact = (miller.box(b) for b in miller.device.plates)
-    middle = (plate[0] + plate[2]) / 2
-    drop = d.clear(middle)
-    d.rect("m4", min(middle, drop) - 1.0, band + 0.1, max(middle, drop) + 1.0, plate[1] + 1.0)
-    d.stub(drop, TRACKS[out], band + 0.3, bottom="m4")
-
-    # CURRENT SOURCE
-    offset += widths["miller"] + 3.5
-    pfet = d.place("source", at(offset, "source"), band, mirror)
-    count = len(pfet.device.strips)
-    pfet.straps([source if i % 2 == 0 else out for i in range(count)],
-                {source: load_rows["source"], out: load_rows["out"]})
-    limit = outer(pfet) - side * 1.7  # via2s on the source strap, short of the vdd drop
-    xs = [pfet.strip_x(i) for i in range(0, count, 4) if (limit - pfet.strip_x(i)) * side > 0]
-    gap = (inner(pfet) + outer(miller)) / 2
-    vgp = pfet.gates(["vgp"] * (count - 1), {"vgp": 0}, extend={"vgp": [gap]})["vgp", "top"]
-    d.stack(gap, vgp)
-    d.rect("m4", gap, vgp - TRACK / 2, (contact[0] + contact[2]) / 2, vgp + TRACK / 2)
-    d.stub(gap, vgp, band_tracks["vgp"], bottom="m4")
-    left, right = pfet.left(), pfet.right()
-    span = right - left
-    for fraction in (0.05, 0.13, 0.28, 0.38, 0.62, 0.72, 0.87, 0.95):
-        d.stub(d.clear(left + fraction * span), TRACKS[out], load_rows["out"], top="m2", bottom="m4")
-    pfet.ring_vias([left + 0.2 * span, left + 0.5 * span, left + 0.8 * span])
-    d.track(left, right, band)
-    # vdd comes up at a segment boundary, clear of the drivers, on the side away from the keeper's vcas column
-    d.stub(boundary(inner(pfet), side) - side * 2.5, TRACKS["vdd"], band, bottom="m4")
-    d.stub(outer(pfet) - side * 1.0, band, band_tracks["vdd"], bottom="m4")
-
-    # DEGENERATION
-    ends, units = [], []
-    for index in range(2):
-        position = outer(pfet) - side * (3.0 + index * (widths["degeneration"] + 3.0))
-        unit = d.place("degeneration", position - (0 if side < 0 else widths["degeneration"]), degeneration_ring, mirror)
-        low, high = (unit.box(b) for b in unit.device.terminals)
-        middle = (low[0] + low[2]) / 2
-        # Each unit carries half of its side's current, more than one via can take.
-        for step in DEGENERATION_VIAS:
-            d.via1(middle + step, (low[1] + low[3]) / 2)
-            d.stub(middle + step, load_rows["source"], (low[1] + low[3]) / 2, top="m2")
-            d.via1(middle + step, band_tracks["vdd"])
-            d.stack(middle + step, band_tracks["vdd"])
-        unit.ring_vias([unit.left() + 0.5, unit.right() - 0.5])  # clear of the outer drops
-        ends += [unit.left(), unit.right()]
-        units.append(middle)
-    # SOURCE STRAP
-    # It carries most of its side's current in from the degeneration at its outer end, so m3 runs
-    # over it through the degeneration drops.
-    drops = [middle + step for middle in units for step in DEGENERATION_VIAS]
-    y = load_rows["source"]
-    d.rect("m3", min(xs + drops) - STUB / 2, y - STUB / 2, max(xs + drops) + STUB / 2, y + STUB / 2)
-    for x in xs:
-        if all(abs(x - drop) > 0.9 for drop in drops):
-            d.via2(x, load_rows["source"])
-    rings = ends + [outer(pfet) + side * 2.0]
-    d.track(min(rings), max(rings), degeneration_ring)
-    d.stub(outer(pfet) + side * 1.5, degeneration_ring, band_tracks["vss"], bottom="m4")
-    supply = (min(ends + [outer(pfet)]), max(ends + [outer(pfet)]))
+    resistor = d.place("resistor", at("resistor"), band, mirror)
+    low, high = (resistor.box(b) for b in resistor.device.terminals)
+    middle = (low[0] + low[2]) / 2
+    for step in RESISTOR_STACKS:
+        d.via1(middle + step, bus)
+        d.stack(middle + step, bus)
+    for step in (-0.8, 0.8):
+        d.via4(middle + step, bus)
+    tap = (high[1] + high[3]) / 2
+    for step in (-1.5, 1.5):
+        d.via1(middle + step, tap)
+    d.label(out, "m4", middle, bus)
 
     # KEEPER
-    offset += widths["source"] + 3.0
-    sink = d.place("keeper_sink", at(offset, "keeper_sink"), band, mirror)
-    offset += widths["keeper_sink"] + 1.5
-    cascode = d.place("keeper_cascode", at(offset, "keeper_cascode"), band, mirror)
+    cascode = d.place("keeper_cascode", at("keeper"), band, mirror)
+    sink = d.place("keeper_sink", at("keeper", "keeper_sink"), band + SINK_RING, mirror)
+    # kp leaves beside the cascode, clear of the stack on its drain
+    link = cascode.strip_x(1) + 0.8 * math.copysign(1, cascode.strip_x(1) - cascode.strip_x(0))
+    cascode.straps([out, kept], {out: bus, kept: band + 0.9}, extend={kept: [link]})
+    d.stack(cascode.strip_x(0), bus)
     count = len(sink.device.strips)
-    strips = [kept if i % 2 == 0 else out for i in range(len(cascode.device.strips))]
-    ends = [cascode.strip_x(i) for i, net in enumerate(strips) if net == kept]
-    sink.straps(["vss" if i % 2 == 0 else kept for i in range(count)], {"vss": keeper_rows["vss"], kept: keeper_rows["kp"]},
-                extend={kept: ends})
-    cascode.straps(strips, {out: keeper_rows["out"], kept: keeper_rows["kp"]})
-    for index in (0, count // 2, count - 1):
-        d.stub(sink.strip_x(index), keeper_rows["vss"], band)
-    drain = cascode.strip_x(strips.index(out))
-    drop = d.clear(drain)
-    d.stub(drop, TRACKS[out], keeper_rows["out"], top="m2", bottom="m4")
-    d.strap(min(drain, drop), max(drain, drop), keeper_rows["out"])
+    sink.straps(["vss" if i % 2 == 0 else kept for i in range(count)], {"vss": band + SINK_RING + 2.0, kept: band + SINK_RING + 0.9},
+                extend={kept: [link]})
+    d.stub(link, band + 0.9, band + SINK_RING + 0.9, top="m2", bottom="m2")
+    column = along(LOAD["trim"] - 1.2)
+    vcas = cascode.gates(["vcas"], {"vcas": 0}, extend={"vcas": [column]})["vcas", "top"]
+    d.stub(column, vcas, tracks["vcas"], bottom="m2")
     vbk = sink.gates(["vbk"] * (count - 1), {"vbk": 0})["vbk", "top"]
-    # vcas comes up at a segment boundary, clear of the drivers, and picks up the gates on both sides
-    column = boundary(outer(cascode), -side) + side * 2.5
-    rows = cascode.gates(["vcas"] * (len(strips) - 1), {"vcas": 0}, extend={"vcas": [column]})
-    d.stub(sink.x((sink.device.x0 + sink.device.x1) / 2), vbk, band_tracks["vbk"])
-    d.stub(column, TRACKS["vcas"], max(rows.values()), top="m2", bottom="m4")
-    for y in rows.values():
-        d.via2(column, y)
-    sink.ring_vias([sink.left() + 2.0, sink.right() - 2.0])
-    # The cascode's ring is too short for a stack beside its drain stub, so it joins the sink's ring on m2.
-    ring = cascode.x(cascode.device.ring[0][2] - 0.25)
-    join = inner(sink) + side * 2.0
-    d.via1(ring, band, vertical=False)
-    d.strap(min(ring, join), max(ring, join), band)
-    pieces.append(tuple(sorted((inner(sink), outer(cascode) + side * 1.5))))
-    d.stub(outer(cascode) + side * 1.0, band, band_tracks["vss"], bottom="m4")
-    for x0, x1 in pieces:
-        d.track(x0, x1, band)
-    return dict(outer=outer(cascode), gap=gap, tap=tap_y, sense=sense, supply=supply, units=units)
+    d.stub((sink.left() + sink.right()) / 2, vbk, tracks["vbk"], bottom="m2")
+    d.stub(sink.strip_x(0), band + SINK_RING + 2.0, tracks["vss"], bottom="m2")
+    d.stub(sink.strip_x(count - 1), band + SINK_RING + 2.0, tracks["vss"], bottom="m2")
+
+    # TRIM SOURCE
+    trim = d.place("trim", at("trim"), band, mirror)
+    count = len(trim.device.strips)
+    tie = trim.left() + 0.25 if side > 0 else trim.right() - 0.25
+    trim.straps(["vdd" if i % 2 == 0 else out for i in range(count)], {"vdd": band + 3.0, out: bus},
+                extend={"vdd": [tie]})
+    for index in range(1, count, 2):
+        d.stack(trim.strip_x(index), bus)
+    d.via1(tie, band, vertical=False)
+    d.stub(tie, band, band + 3.0, top="m2", bottom="m2")
+    d.stub(trim.strip_x(count // 2), band + 3.0, tracks["vdd"], bottom="m2")
+    outside = trim.right() + 0.9 if side > 0 else trim.left() - 0.9
+    vgp = trim.gates(["vgp"] * (count - 1), {"vgp": 0}, extend={"vgp": [outside]})["vgp", "top"]
+    d.stub(outside, vgp, tracks["vgp"], bottom="m2")
+
+    # MILLER CAPACITOR AND RESISTOR
+    miller = d.place("miller", at("miller"), band + 0.5, not mirror)
+    plate, contact = (miller.box(b) for b in miller.device.plates)
+    d.rect("m4", middle, bus - BUS_WIDTH / 2, along(LOAD["miller"] + 3.0), bus + BUS_WIDTH / 2)
+    damping = d.place("miller_resistor", at("miller_resistor"), band, mirror)
+    low, high = (damping.box(b) for b in damping.device.terminals)
+    x = (low[0] + low[2]) / 2
+    d.via1(x, bus)
+    d.stack(x, bus)
+    strip = (contact[0] + contact[2]) / 2
+    d.rect("m4", min(x, strip) - 0.25, bus - 0.25, max(x, strip) + 0.25, bus + 0.25)
+    y = (high[1] + high[3]) / 2
+    d.via1(x, y)
+    d.stub(x, y, tracks["vgp"], bottom="m2")
+    return dict(tap=tap, sense=middle, outer=damping.right() if side > 0 else damping.left())
+
+
+def load_band(d, band, columns):
+    """Both load halves, the centre-tap capacitor and the band's tracks. columns holds the x of each
+    row-end riser."""
+    tracks = {net: band + y for net, y in BAND_TRACKS.items()}
+    halves = {side: load_half(d, side, band) for side in (-1, 1)}
+
+    # CENTRE TAP
+    # The tap strap runs under the capacitor between the resistors' inner ends, and rises beside it.
+    cap = d.place("tap_cap", CENTRE - (d.devices["tap_cap"].x1 - d.devices["tap_cap"].x0) / 2, band + 0.5)
+    tap = halves[-1]["tap"]
+    d.strap(halves[-1]["sense"] - 1.8, halves[1]["sense"] + 1.8, tap)
+    d.stack(CENTRE - TAP_STACK, tap)
+    d.rect("m4", CENTRE - TAP_STACK - 0.2, tap - 0.25, CENTRE - TAP_STACK + 1.8, tap + 0.25)
+    d.label("tap", "m2", CENTRE, tap)
+    # The bottom plate reaches the vss track on m3 from its own m3.
+    top = cap.y(cap.device.y1)
+    for step in (-20.0, -10.0, 0.0, 10.0, 20.0):
+        d.rect("m3", CENTRE + step - STUB / 2, top - 1.0, CENTRE + step + STUB / 2, tracks["vss"] + 0.2)
+        d.via3(CENTRE + step, tracks["vss"])
+
+    # TRACKS
+    left, right = halves[-1]["outer"], halves[1]["outer"]
+    for net in ("vgp", "vbk"):
+        d.track(left - 0.3, right + 0.3, tracks[net])
+        d.label(net, "m4", CENTRE, tracks[net])
+    for net in ("vdd", "vcas"):
+        d.track(columns[net] - 0.3, END - columns[net] + 0.3, tracks[net], BAND_WIDTH.get(net, TRACK))
+        for x in (columns[net], END - columns[net]):
+            d.via3(x, tracks[net])
+    d.label("vdd", "m4", CENTRE, tracks["vdd"])
+    d.track(-BAR, END + BAR, tracks["vss"], BAND_WIDTH["vss"])
+    for step in (-6.0, -2.0, 2.0, 6.0):
+        d.via4(CENTRE + step, tracks["vss"])
+    for x in VDD_RISERS:
+        d.via4(x, tracks["vdd"])
+    return halves
 
 
 def instance_names(gains):
@@ -794,17 +912,6 @@ def instance_names(gains):
     return names
 
 
-def reserved_band(cells):
-    """Height of the band kept beside each row for the next revision's devices, laid side by side."""
-    sizes = []
-    for name, (_, _, count) in RESERVED.items():
-        (x0, y0), (x1, y1) = cells[name].bounding_box()
-        sizes += [(x1 - x0, y1 - y0)] * count
-    width = sum(w for w, h in sizes) + RESERVED_GAP * (len(sizes) + 1)
-    rows = math.ceil(width / PITCH)
-    return rows * (max(h for w, h in sizes) + RESERVED_GAP) + RESERVED_GAP, width, rows
-
-
 def trunk_gaps():
     """Where each input trunk breaks for the risers that cross it, in the spine."""
     clear = VSS_RISER / 2 + 1.6
@@ -814,8 +921,8 @@ def trunk_gaps():
 # WIRING BUDGET
 # Currents at full gain and typical bias, for the budget's densities and drops
 TAIL_CURRENT = 254e-6
-LOAD_CURRENT = 2.03e-3  # one load half at code 15
-KEEPER_CURRENT = 150e-6
+UNIT_CURRENT = 125e-6  # one load unit
+KEEPER_CURRENT = 50e-6  # both keepers
 
 
 def wiring(active, feed, band, top, halves, kit):
@@ -836,13 +943,14 @@ def wiring(active, feed, band, top, halves, kit):
             taps=item["taps"], bridge=dict(low=trunk_gaps()[net][0] - 1.35, high=trunk_gaps()[net][1] + 1.35, vias=len(BRIDGE_VIAS)),
             fingers=DEVICES["pair"][1]["nf"] // 2)
     outputs = {}
-    for side, net in ((-1, "xp"), (1, "xn")):
-        x, y = halves[side]["sense"]
+    bus = band + BUS
+    for net in ("xp", "xn"):
+        # The bottom row reaches the sense point down its riser, the top row up it.
         outputs[net] = dict(
-            sense=x, riser=OUTPUT_RISERS[net],
-            drop_length=y - TRACKS[net], drop_width=SENSE_WIDTH, drop_vias=len(SENSE_VIAS),
+            sense=OUTPUT_RISERS[net], riser=OUTPUT_RISERS[net],
+            drop_length=bus - TRACKS[net], drop_width=RISER, drop_layer="m5", drop_cut="via4", drop_vias=2,
             stub_length=TRACKS[net] - CASCODE_ROWS[net], stub_width=STUB,
-            riser_length=top - 2 * TRACKS[net], riser_width=RISER, riser_vias=2,
+            riser_length=top - 2 * bus, riser_width=RISER, riser_vias=2,
             track_width=OUTPUT_WIDTH, segments=active)
     strap = sum(VSS_STRAP) / 2
     ground = dict(
@@ -850,40 +958,43 @@ def wiring(active, feed, band, top, halves, kit):
         segments=active, ends=(-BAR / 2, END + BAR / 2), tail_current=TAIL_CURRENT,
         riser=dict(x=CENTRE, width=VSS_RISER, length=top - 2 * strap),
         bar=[("m4", BAR), ("m5", BAR)], bar_length=top - 2 * strap)
-    units = {}
-    for side, name in ((-1, "left"), (1, "right")):
-        units[name] = [(x, LOAD_CURRENT / 2) for x in halves[side]["units"]]
-    supply = dict(port=CENTRE, width=VDD_WIDTH, vias=len(DEGENERATION_VIAS), halves=units)
+    # Each segment's two units draw from the bottom row's unit vdd track, taken as fed at the centre.
+    units = {"left": [(x, 2 * UNIT_CURRENT) for x in active["bottom"] if x < CENTRE],
+             "right": [(x, 2 * UNIT_CURRENT) for x in active["bottom"] if x > CENTRE]}
+    supply = dict(port=CENTRE, width=WIDTH["vddu"], vias=1, halves=units)
     bar = TAIL_CURRENT * len(active["top"]) / 2
-    # m2 and m3 share the load's source strap current by their conductance
-    conductance = {"m2": STRAP / kit.sheet["m2"], "m3": STUB / kit.sheet["m3"]}
-    source = {layer: value / sum(conductance.values()) for layer, value in conductance.items()}
+    side = 2 * UNIT_CURRENT * max(len(xs) for xs in units.values())
     wires = [
-        ("load vdd track", "m4", VDD_WIDTH, LOAD_CURRENT),
-        ("output track", "m4", OUTPUT_WIDTH, LOAD_CURRENT),
-        ("load drain stub", "m3", STUB, LOAD_CURRENT / 8),
-        ("load source strap m2", "m2", STRAP, LOAD_CURRENT * source["m2"]),
-        ("load source strap m3", "m3", STUB, LOAD_CURRENT * source["m3"]),
+        ("unit vdd track", "m4", WIDTH["vddu"], side),
+        ("unit vss track", "m4", VSS_TRACKS[3][1] - VSS_TRACKS[3][0], side),
+        ("output track", "m4", OUTPUT_WIDTH, UNIT_CURRENT),
+        ("pfet cascode drain stub", "m3", STUB, UNIT_CURRENT / 4),
         ("vss bar", "m5", BAR, bar),
-        ("band vss track", "m4", TRACK, KEEPER_CURRENT),
+        ("band vss track", "m4", BAND_WIDTH["vss"], KEEPER_CURRENT),
     ]
     cuts = [
-        ("degeneration via1", "via1", len(DEGENERATION_VIAS), LOAD_CURRENT / 2),
-        ("degeneration via2", "via2", len(DEGENERATION_VIAS), LOAD_CURRENT / 2),
-        ("degeneration via3", "via3", len(DEGENERATION_VIAS), LOAD_CURRENT / 2),
-        ("load drain via3", "via3", 8, LOAD_CURRENT),
+        ("pfet cascode drain via3", "via3", 4, UNIT_CURRENT),
+        ("off cascode drain via3", "via3", 4, UNIT_CURRENT),
+        ("unit degeneration via1", "via1", 2, UNIT_CURRENT),
+        ("unit degeneration via3", "via3", 1, UNIT_CURRENT),
         ("tail stack via2", "via2", 4, TAIL_CURRENT),
     ]
     return dict(inputs=inputs, outputs=outputs, ground=ground, supply=supply, wires=wires, cuts=cuts)
 
 
 # CORE
+RISERS = ["vdd", "vcas", "g0", "g1", "g2", "g3", "vbn", "vcr", "vgl"]  # row-end risers, outermost first
+
+
+def riser_column(net):
+    return PITCH - 1.2 - 0.7 * RISERS.index(net)
+
+
 def main():
     cells = make_cells()
     devices = {name: Device(name, cells[name]) for name in DEVICES}
-    reserve, reserve_width, reserve_rows = reserved_band(cells)
-    band = ROW_TOP + reserve + 1.5
-    top = band + BAND_HEIGHT + reserve + ROW_TOP
+    band = ROW_TOP + 1.5
+    top = band + BAND_HEIGHT + ROW_TOP
     d = Drawing(devices)
     mirrors = {"bottom": lambda y: y, "top": lambda y: top - y}
 
@@ -896,8 +1007,6 @@ def main():
         if gain not in (None, "dummy"):
             active[row].append(column_x(index) + PITCH / 2)
             feed = cell.feed
-        if row == "bottom":
-            d.blocked += [column_x(index) + x for x, y0, y1 in cell.stubs if y1 > TRACKS["vcas"]]
         origin = (column_x(index), mirrors[row](0))
         d.cell.add(gdstk.Reference(cell.cell, origin, x_reflection=row == "top"))
 
@@ -907,9 +1016,13 @@ def main():
     left, right = column_x(COLUMNS // 2) - SPINE, column_x(COLUMNS // 2)
     for row, y in mirrors.items():
         for net in GLOBAL:
-            d.rect("m4", left, y(TRACKS[net] - TRACK / 2), right, y(TRACKS[net] + TRACK / 2))
+            half = WIDTH.get(net, TRACK) / 2
+            d.rect("m4", left, y(TRACKS[net] - half), right, y(TRACKS[net] + half))
         for y0, y1 in VSS_TRACKS:
             d.rect("m4", left, y(y0), right, y(y1))
+        for y0, y1 in VSS_TRACKS[2:]:
+            for step in (-4.0, 0.0, 4.0):
+                d.via4(CENTRE + step, y((y0 + y1) / 2))
         for net in ("xp", "xn"):
             d.rect("m4", left, y(TRACKS[net] - OUTPUT_WIDTH / 2), right, y(TRACKS[net] + OUTPUT_WIDTH / 2))
         d.rect("m5", left, y(VSS_STRAP[0]), right, y(VSS_STRAP[1]))
@@ -924,19 +1037,11 @@ def main():
         d.rect("m2", left, y(VBN - STRAP / 2), right, y(VBN + STRAP / 2))
 
     # LOAD
-    halves = {side: load_half(d, CENTRE, side, band) for side in (-1, 1)}
-    degeneration_ring, band_tracks, _, _ = band_rows(band)
-    d.track(halves[-1]["gap"] - 0.3, halves[1]["gap"] + 0.3, band_tracks["vgp"])
-    d.label("vgp", "m4", halves[-1]["gap"], band_tracks["vgp"])
-    d.track(halves[-1]["outer"] - 1.5, halves[1]["outer"] + 1.5, band_tracks["vbk"])
-    d.label("vbk", "m4", halves[-1]["outer"] - 1.0, band_tracks["vbk"])
-    d.label("tap", "m2", CENTRE, halves[-1]["tap"])
-    d.rect("m4", halves[-1]["supply"][0], degeneration_ring + 0.7, halves[1]["supply"][1], degeneration_ring + 0.7 + VDD_WIDTH)
-    d.label("vdd", "m4", CENTRE, band_tracks["vdd"])
+    halves = load_band(d, band, {net: riser_column(net) for net in ("vdd", "vcas")})
 
     # OUTPUTS
     # Each output's risers join the two rows' tracks over its resistor end, the sense point.
-    for side, net in ((-1, "xp"), (1, "xn")):
+    for net in ("xp", "xn"):
         x = OUTPUT_RISERS[net]
         reach = max(OUTPUT_WIDTH, 1.42) / 2  # covers the via4s' met5 pads on a narrow track
         low, high = TRACKS[net] - reach, top - TRACKS[net] + reach
@@ -944,8 +1049,13 @@ def main():
         for track in (TRACKS[net], top - TRACKS[net]):
             for offset in (-0.8, 0.8):
                 d.via4(x + offset, track)
-        x, y = halves[side]["sense"]
-        d.label(net, "m3", x, y - 1.0)
+
+    # UNIT SUPPLY
+    # The load units draw from their own vdd tracks, fed from the band's vdd track by two m5 risers.
+    for x in VDD_RISERS:
+        d.rect("m5", x - RISER / 2, TRACKS["vddu"] - 0.71, x + RISER / 2, top - TRACKS["vddu"] + 0.71)
+        for y in (TRACKS["vddu"], top - TRACKS["vddu"]):
+            d.via4(x, y)
 
     # INPUTS
     for net, x in INPUT_RISERS.items():
@@ -954,8 +1064,8 @@ def main():
 
     # ROW ENDS
     # Every line that the rows share rises between them at both ends, beside the inner edge of the end dummies.
-    for index, net in enumerate(GLOBAL + ["vbn"]):
-        x = PITCH - 1.2 - 0.7 * index
+    for net in RISERS:
+        x = riser_column(net)
         layer = "m2" if net == "vbn" else "m4"
         height = VBN if net == "vbn" else TRACKS[net]
         for column, edge in ((x, PITCH), (END - x, END - PITCH)):
@@ -964,8 +1074,16 @@ def main():
                 if net == "vbn":
                     d.strap(min(column, edge), max(column, edge), y)
                 else:
-                    d.track(min(column, edge) - 0.3 * (column < edge), max(column, edge) + 0.3 * (column > edge), y)
+                    width = WIDTH.get(net, TRACK)
+                    d.track(min(column, edge) - 0.3 * (column < edge), max(column, edge) + 0.3 * (column > edge), y, width)
         d.label(net, layer, PITCH - 0.3, height)
+    # The vdd copies join the vdd riser.
+    x = riser_column("vdd")
+    for net in NET:
+        for column, edge in ((x, PITCH), (END - x, END - PITCH)):
+            for y in (TRACKS[net], top - TRACKS[net]):
+                d.track(min(column, edge) - 0.3, max(column, edge) + 0.3, y, WIDTH.get(net, TRACK))
+                d.via3(column, y)
 
     # GROUND
     # The tails' straps meet on the centre line, where the port sits halfway between the rows,
@@ -978,7 +1096,6 @@ def main():
         for y in mirrors.values():
             for step in (-2.4, -0.8, 0.8, 2.4):
                 d.via4((x0 + x1) / 2, y(sum(VSS_STRAP) / 2 + step))
-    d.rect("m4", -BAR, band_tracks["vss"] - TRACK / 2, END + BAR, band_tracks["vss"] + TRACK / 2)
 
     library = gdstk.Library("core", unit=1e-6, precision=5e-9)
     library.add(d.cell.flatten())
@@ -990,8 +1107,7 @@ def main():
     for line in budget.report(result, worst):
         print(line)
     (x0, y0), (x1, y1) = d.cell.bounding_box()
-    print(f"core: {x1 - x0:.1f} um by {y1 - y0:.1f} um; reserved band {reserve:.1f} um high "
-          f"({reserve_rows} row, {reserve_width:.1f} um of cells a segment)")
+    print(f"core: {x1 - x0:.1f} um by {y1 - y0:.1f} um")
 
 
 if __name__ == "__main__":
