@@ -200,7 +200,8 @@ class Drawing:
     def stub(self, x, y0, y1, top="m4", bottom="m2"):
         """Vertical m3 from a strap or track at y0 to one at y1."""
         self.stubs.append((x, min(y0, y1), max(y0, y1)))
-        self.rect("m3", x - STUB / 2, min(y0, y1) - 0.2, x + STUB / 2, max(y0, y1) + 0.2)
+        reach = max(0.2, 0.35 - abs(y1 - y0) / 2)  # a stub between two nearly level lines still needs the m3 area
+        self.rect("m3", x - STUB / 2, min(y0, y1) - reach, x + STUB / 2, max(y0, y1) + reach)
         for y, layer in ((y0, bottom), (y1, top)):
             (self.via2 if layer == "m2" else self.via3)(x, y)
 
@@ -671,9 +672,10 @@ def segment(d, gain=None, instance=None, inner=False):
 
     # DRIVER INPUT COPIES
     # The pfet gates' driver reads g, gb and vbn from its own tracks, each joined once to the row's.
-    for copy, (net, y, layer) in {"gc": (gain, TRACKS[gain], "m4"), "gbc": ("gb", TRACKS["gb"], "m4"),
-                                  "vbnc": ("vbn", VBN, "m2")}.items():
-        x = free_column(d, PITCH - 0.7, y, TRACKS[copy], low=PITCH / 2 + 4.0)
+    # vbn passes the ramp capacitor, so it goes first, to the column farthest from it.
+    for copy, (net, y, layer, low) in {"vbnc": ("vbn", VBN, "m2", PITCH - 1.9), "gc": (gain, TRACKS[gain], "m4", PITCH / 2 + 4.0),
+                                       "gbc": ("gb", TRACKS["gb"], "m4", PITCH / 2 + 4.0)}.items():
+        x = free_column(d, PITCH - 0.7, y, TRACKS[copy], low=low)
         d.stub(x, y, TRACKS[copy], bottom=layer)
 
     # INNER NET NAMES
@@ -770,14 +772,14 @@ def row_pieces(d, gain, inner):
 # One band between the rows: the centre-tap capacitor on the centre line, and either side of it the
 # gain resistor half under its output riser, the keeper, the trim source and the Miller capacitor with
 # its resistor. The xp half is on the left, the xn half on the right.
-LOAD = {"resistor": 24.6, "keeper": 33.4, "trim": 41.6, "miller": 47.93, "miller_resistor": 73.3}  # inner edges from the centre
+LOAD = {"resistor": 24.6, "keeper": 33.4, "trim": 41.6, "miller": 49.0, "miller_resistor": 74.4}  # inner edges from the centre
 BUS = 1.65  # m4 from the resistor's outer end to the keeper, the trim source and the Miller capacitor
-BUS_WIDTH = 1.0
+BUS_WIDTH = 1.4  # holds the via4s' pads
 SINK_RING = 4.6  # the keeper's sink above its cascode
 BAND_TRACKS = {"vdd": 46.8, "vcas": 48.0, "vgp": 49.0, "vbk": 50.0, "vss": 51.5}
 BAND_WIDTH = {"vdd": 1.0, "vss": 1.0}
 BAND_HEIGHT = 53.5  # from the band's ring line to the top row's edge
-TAP_STACK = 24.1  # the tap strap's stack, between the capacitor and the left resistor
+TAP_STACK = 25.0  # the tap strap's stack, over the left resistor and 1.2 um from the capacitor's m3
 RESISTOR_STACKS = (-2.5, -1.5, 1.5, 2.5)  # via1 to via3 at the sense end, clear of the riser's via4s
 
 
@@ -807,7 +809,7 @@ def load_half(d, side, band):
     tap = (high[1] + high[3]) / 2
     for step in (-1.5, 1.5):
         d.via1(middle + step, tap)
-    d.label(out, "m4", middle, bus)
+    d.label(out, "m4", middle - side * 2.0, bus)
 
     # KEEPER
     cascode = d.place("keeper_cascode", at("keeper"), band, mirror)
@@ -846,7 +848,7 @@ def load_half(d, side, band):
     # MILLER CAPACITOR AND RESISTOR
     miller = d.place("miller", at("miller"), band + 0.5, not mirror)
     plate, contact = (miller.box(b) for b in miller.device.plates)
-    d.rect("m4", middle, bus - BUS_WIDTH / 2, along(LOAD["miller"] + 3.0), bus + BUS_WIDTH / 2)
+    d.rect("m4", middle - side * 2.9, bus - BUS_WIDTH / 2, along(LOAD["miller"] + 3.0), bus + BUS_WIDTH / 2)
     damping = d.place("miller_resistor", at("miller_resistor"), band, mirror)
     low, high = (damping.box(b) for b in damping.device.terminals)
     x = (low[0] + low[2]) / 2
@@ -872,7 +874,7 @@ def load_band(d, band, columns):
     tap = halves[-1]["tap"]
     d.strap(halves[-1]["sense"] - 1.8, halves[1]["sense"] + 1.8, tap)
     d.stack(CENTRE - TAP_STACK, tap)
-    d.rect("m4", CENTRE - TAP_STACK - 0.2, tap - 0.25, CENTRE - TAP_STACK + 1.8, tap + 0.25)
+    d.rect("m4", CENTRE - TAP_STACK - 0.2, tap - 0.25, CENTRE - TAP_STACK + 2.5, tap + 0.25)
     d.label("tap", "m2", CENTRE, tap)
     # The bottom plate reaches the vss track on m3 from its own m3.
     top = cap.y(cap.device.y1)
