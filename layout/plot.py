@@ -47,9 +47,9 @@ def main():
     centre = (x0 + x1) / 2
     figure, (whole, detail) = plt.subplots(2, 1, figsize=(9, 7.5), gridspec_kw={"height_ratios": [1, 1.6]})
     draw(whole, cell)
-    whole.set_title("core: two rows of segments about the load, dummies at the row ends, top row mirrored", fontsize=8)
+    whole.set_title("core: two rows of segments about the load band, dummies at the row ends, top row mirrored", fontsize=8)
     draw(detail, cell, ((centre - 90, y0), (centre + 90, y1)))
-    detail.set_title("centre: vss riser with the input risers beside it, xp and xn risers, the gain resistor between them", fontsize=8)
+    detail.set_title("centre: centre-tap capacitor under the vss and input risers, xp and xn risers over the gain resistor's ends", fontsize=8)
     detail.set_xlabel("um", fontsize=7)
     detail.legend(loc="upper center", bbox_to_anchor=(0.5, -0.09), fontsize=6, ncol=10, framealpha=0.8)
     figure.tight_layout()
