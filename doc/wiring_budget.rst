@@ -24,24 +24,52 @@ spine on the centre line of each row carries the risers that feed the rows from 
 
 - The vss port sits halfway up a 16 um met5 riser that joins the two rows' tail straps (met5,
   9.2 um, over the tails, with the met4 ground track beside it). Met4 and met5 bars join the
-  straps again at both ends of the core.
+  straps again at both ends of the core. The met4 vss tracks of the pfet driver and of the load
+  units take via4s to the riser where they cross the spine.
 - inp and inn rise on 3.2 um of met5 beside the vss riser and run along each row on 3.8 um
   met5 trunks over the tails. Each segment's gate straps are fed at the segment's middle by a
   drop of three via2s, four via3s and a met4 column, and met3 runs beside the met2 gate straps
   wherever no other met3 crosses them. Where a riser crosses the other input's trunk, the trunk
   passes under it on met4.
-- xp and xn are 1 um met4 tracks 6 um apart, narrow because their capacitance sets the bandwidth.
-  The gain resistor's outer ends, where the output stage senses them, drop to them on 3 um of
-  met3, and met5 risers join the two rows' output tracks.
-- The load's vdd is a 5.6 um met4 track over the degeneration resistors, labelled at the centre,
-  with six vias a resistor.
-- The pin lines g0 to g3 run below the driver's local tracks and vcas, about 14 um from xp.
-- Met3 runs over the load sources' met2 source straps, which carry most of each side's current.
+- xp and xn are 1 um met4 tracks 7 um apart, narrow because their capacitance sets the bandwidth.
+  Met5 risers 28.25 um either side of the centre join the two rows' tracks and pass over the gain
+  resistor's outer ends, the sense points, where a 1.4 um met4 bus takes them down.
+- The pin lines g0 to g3 run below the nfet driver's local tracks and vcas, 34 um from xp.
 
-Every segment keeps a 12.8 um band between its row and the load for the next revision's load
-units, degeneration resistors and steering cascodes. Its height follows the cells that Magic's
-generator draws from the RESERVED table of layout/core.py, and all eight cells fit side by side
-in one pitch.
+A segment is 84.5 um high. Above the nfet gates' driver and its tracks (up to vcas at 35.2 um)
+it holds, from the row's edge towards the load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - zone
+     - height
+     - contents
+   * - pfet gates' driver
+     - 36.4 um to 60.3 um
+     - xm14 to xm24 on a vss track at 36.4 um, their tracks from 37.4 um to 45.4 um (hoff, hon, sh,
+       qf, qn, pc, copies of g, gb and vbn, then vcr and a vdd copy), the ramp capacitors xc3 and
+       xc4 above the tracks at the segment's ends
+   * - outputs
+     - 61.6 um, 68.6 um
+     - xp and xn tracks
+   * - load units
+     - 69.5 um to 84.0 um
+     - unit vdd track (1.6 um) on the ring line, unit vss track (1.2 um), and outwards from the
+       centre on each side the on cascode, the off cascode, the load unit and its degeneration;
+       vgl runs on the units' gate strap at 83.14 um
+
+The driver's copies of g, gb and vbn join the row's lines once each, on met3 columns that a search
+of the segment's met3 places. The on cascodes' gate lines meet at the segment's centre and drop
+there to the driver, and each on cascode drain drops on its own met3 stub to its output track
+(xn is 3.8 um below the cascode's drain strap, xp 10.8 um).
+
+The load band between the rows is 53.5 um high. The centre-tap capacitor (45 um) stands on the
+centre line under the vss and input risers. Outwards from it on each side come the gain resistor
+half, the keeper (its sink above its cascode), the trim source, the Miller capacitor and its
+resistor. The band's vdd, vcas, vgp, vbk and vss tracks run above the capacitors. vdd and vcas
+reach the row-end risers, vss reaches the end bars, and two 3.4 um met5 risers 20 um either side
+of the centre take vdd from the band's track to both rows' unit vdd tracks.
 
 Budget
 ------
@@ -50,10 +78,12 @@ Budget
 with the kit's sheet and via resistances from Magic's sky130A.tech (typical extraction style),
 the average-current limits of the sky130_fd_sc_hd technology LEF and the temperature coefficients
 of the kit's res_generic and via models, at 85 C. The currents are those of full gain at typical
-(254 uA a tail, 2.03 mA a load side). The pin lines' coupling comes from the extracted netlist,
-``python3 layout/budget.py build/extracted/core.spice`` after ``signoff extract signoff/core.toml
-core``. The figures below are those of the drawn core at commit ae8955c, from its extracted layout
-where they need capacitance and from its drawn geometry otherwise.
+(254 uA a tail, 125 uA a load unit). The vdd figure is the load units' drop along the bottom row's
+unit vdd track, taken as fed at the centre. The drawn track is also fed at the row ends through the
+vdd riser, which the figure leaves out. The pin lines' coupling comes from the extracted netlist,
+``python3 layout/budget.py build/extracted/core.spice`` after ``make netlist``. The figures below
+are those of the tracking-load core at commit d1bcd56, from its extracted layout where they need
+capacitance and from its drawn geometry otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -63,37 +93,37 @@ where they need capacitance and from its drawn geometry otherwise.
      - drawn core
    * - inp, inn noise resistance at full gain
      - 3 ohm
-     - 1.06 ohm, 0.99 ohm
+     - 1.24 ohm, 1.17 ohm
    * - inp, inn to the farthest gate
      - 10 ohm
-     - 12.19 ohm, 9.58 ohm
-   * - xp, xn from a cascode drain to the sense point
+     - 12.70 ohm, 10.09 ohm
+   * - xp, xn from an nfet cascode drain to the sense point
      - 1 ohm
-     - 34.0 ohm
+     - 35.4 ohm
    * - tail IR rise over the vss port
      - 0.5 mV
-     - 0.84 mV (0.37 mV between tails)
-   * - load vdd drop, difference of the halves
+     - 0.98 mV (0.38 mV between tails)
+   * - load units' vdd drop, difference of the halves
      - 5 mV, 0.5 mV
-     - 3.72 mV, 0 mV
+     - 8.5 mV, 0 mV
    * - worst wire or via against the kit's limit
      - 1
-     - 0.59 (met3 over the load sources' source strap)
+     - 0.26 (the single via3 of a unit's degeneration)
    * - pin lines to xp against xn
      - within 10 %
-     - 10.0 % (g0, 0.164 fF against 0.180 fF; 9.97 % unrounded)
+     - 6.9 % (g0, 0.231 fF against 0.247 fF)
 
-The farthest inp gate is set by the ABBA pattern, which puts inp's fingers in the outer quarters
-of the gate strap, 15 um beyond the feed, and by the met4 bridge that takes the inp trunk under the
-inn riser. Of the 34.0 ohm from a drain to the sense point, 14.4 ohm
-is the drain's own drop (one via1, one via2, one via3 and 15.5 um of met3); the tracks, risers and
-sense drops add 19.6 ohm. Note that the drain drop is in series with the cascode's output and does
-not move the sensed voltage. The open figures stand in signoff/pending.
+The input, output and tail figures grew from those of the first load's drawing (12.19 ohm,
+34.0 ohm, 0.84 mV) because the core is 69 um taller: the input and vss risers are longer, and each
+nfet cascode's drain now crosses the pfet driver's zone to reach its track. The density list also
+holds the pfet cascodes' drain stubs (31 uA a stub, four a cascode) and the unit vdd and vss tracks
+(1 mA on the busiest half row).
 
 Attempts
 --------
 
-Each figure is from ``python3 layout/core.py`` on the drawing named.
+These attempts were made on the first load's drawing. Each figure is from ``python3 layout/core.py``
+on the drawing named.
 
 - Tail IR rise: 6.38 mV with the port on the bottom strap's centre and the top row fed only
   through 3 um met4 end bars; 0.84 mV with the 16 um centre riser, the port at its middle, the

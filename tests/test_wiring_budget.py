@@ -131,6 +131,23 @@ def test_output_resistance_of_a_known_track():
     assert result["output_ohm"] == pytest.approx(stub + riser + 0.05 * 10 / 4 + drop)
 
 
+def test_output_drop_on_its_own_layer_and_cut():
+    kit = flat_kit()
+    sheet = {name: 0.05 for name in budget.LAYERS}
+    sheet["m5"] = 0.01
+    cut = {name: 2.0 for name in budget.CUTS}
+    cut["via4"] = 0.5
+    kit = budget.Kit(sheet, cut, kit.wire_limit, kit.via_limit, kit.tc)
+    geometry = output_geometry([0.0])
+    geometry["outputs"]["xp"].update(drop_layer="m5", drop_cut="via4")
+    stub = 2.0 + 2.0 + 0.05 * 20 + 2.0
+    drop = 0.01 * 10 + 0.25
+    assert budget.output_figures(geometry, kit)["output_ohm"] == pytest.approx(stub + drop)
+    geometry["outputs"]["xp"].update(drop_layer="m7")
+    with pytest.raises(KeyError):
+        budget.output_figures(geometry, kit)
+
+
 def ground_geometry(bottom, top):
     return {"ground": dict(
         strap=[("m5", 4.0)], segments={"bottom": bottom, "top": top}, ends=(-1000.0, 1000.0),
