@@ -321,17 +321,17 @@ TRACKS = {
     "vdd": 24.4, "goff": 29.6, "gon": 30.4, "gb": 31.2, "sn": 32.0, "pon": 32.8, "poff": 33.6, "pb": 34.4,
     "vcas": 35.2, "g0": 25.2, "g1": 26.0, "g2": 26.8, "g3": 27.6,
     "hoff": 37.4, "hon": 38.2, "sh": 39.0, "qf": 39.8, "qn": 40.6, "pc": 41.4, "gc": 42.2, "gbc": 43.0,
-    "vbnc": 43.8, "vcr": 44.6, "vddz": 45.4, "xp": 62.0, "xn": 69.0, "vddu": 72.4, "vgl": 85.24,
+    "vbnc": 43.8, "vcr": 44.6, "vddz": 45.4, "xp": 62.0, "xn": 69.0, "vddu": 74.9, "vgl": 87.74,
 }
 INPUT_SPACING = 1.2  # between the two input straps, whose coupling counts twice
-VSS_TRACKS = [(0.5, 2.8), (19.35, 19.85), (36.15, 36.65), (73.9, 75.1)]
+VSS_TRACKS = [(0.5, 2.8), (19.35, 19.85), (36.15, 36.65), (76.4, 77.6)]
 LOCAL = {"goff", "gon", "gb", "sn", "pon", "poff", "pb",
          "hoff", "hon", "sh", "qf", "qn", "pc", "gc", "gbc", "vbnc"}  # tracks that stay within their segment
 GLOBAL = ["vdd", "vcas", "g0", "g1", "g2", "g3", "vcr", "vddz", "vgl", "vddu"]  # joined between the rows at both ends
 NET = {"vddz": "vdd", "vddu": "vdd"}  # tracks that are copies of another net
 WIDTH = {"vddu": 1.6}  # tracks wider than TRACK
 OUTPUT_WIDTH = 1.0  # xp and xn tracks, narrow and 6 um apart, because their capacitance sets the bandwidth
-ROW_TOP = 86.6  # top of the load units' gate line
+ROW_TOP = 89.1  # top of the load units' gate line
 VSS_STRAP = (-4.0, 5.2)  # m5 over the tails and beyond the row's edge
 TRUNKS = {"inn": (6.8, 10.6), "inp": (12.2, 16.0)}  # m5 input trunks over the tails
 FEED = {"inn": (-0.5, (-0.4, 0.0, 0.4)), "inp": (0.85, (-0.8, -0.4, 0.0))}  # drop beside the centre, via2s along the strap
@@ -379,9 +379,10 @@ RAMP_PFET_EXITS = (47.6, 46.6)  # m4 from the top and bottom plates, below the c
 COPIES = {"g": "gc", "gb": "gbc", "vbn": "vbnc"}  # the zone's own tracks for the row's driver inputs
 
 # LOAD UNITS
-UNIT_RING = 72.4  # on the unit vdd track, which ties the n-well; 2.1 um from xn, whose coupling to it sets the bandwidth
-UNIT_ROWS = {"up": 73.4, "drain": 74.5, "source": 75.8, "supply": 79.0}  # drain row on the unit vss track
+UNIT_RING = 74.9  # on the unit vdd track, which ties the n-well; 4.6 um from xn, whose coupling to it costs bandwidth
+UNIT_ROWS = {"up": 75.9, "drain": 77.0, "source": 78.3, "supply": 81.5}  # drain row on the unit vss track
 UNIT_CENTRE_GAP = 1.8  # each side of the centre, for the gate drops
+DRAIN_STUBS = (3, 5)  # on cascode drain strips with a stub to the output track
 UNIT_RESISTOR_GAP = 2.0  # n-well to the degeneration's ring
 
 
@@ -544,8 +545,9 @@ def units(d, gain, instance):
         ups += unit.straps([source if i % 2 == 0 else drain for i in range(len(unit.device.strips))],
                            {source: UNIT_ROWS["source"], drain: UNIT_ROWS["up"]}, extend={source: [middle]})[drain]
         d.strap(min(ups) - 0.3, max(ups) + 0.3, UNIT_ROWS["up"])
-        # The on cascodes' drains drop straight to their output track, one stub a drain.
-        for index in range(1, count, 2):
+        # The on cascodes' middle two drains drop straight to their output track. Each stub more adds
+        # its met3 to the output, whose capacitance sets the bandwidth.
+        for index in DRAIN_STUBS:
             d.stub(on.strip_x(index), UNIT_ROWS["drain"], TRACKS[out], top="m4", bottom="m2")
         for index in range(1, count, 2):
             d.stack(off.strip_x(index), UNIT_ROWS["drain"])
@@ -970,12 +972,12 @@ def wiring(active, feed, band, top, halves, kit):
         ("unit vdd track", "m4", WIDTH["vddu"], side),
         ("unit vss track", "m4", VSS_TRACKS[3][1] - VSS_TRACKS[3][0], side),
         ("output track", "m4", OUTPUT_WIDTH, UNIT_CURRENT),
-        ("pfet cascode drain stub", "m3", STUB, UNIT_CURRENT / 4),
+        ("pfet cascode drain stub", "m3", STUB, UNIT_CURRENT / len(DRAIN_STUBS)),
         ("vss bar", "m5", BAR, bar),
         ("band vss track", "m4", BAND_WIDTH["vss"], KEEPER_CURRENT),
     ]
     cuts = [
-        ("pfet cascode drain via3", "via3", 4, UNIT_CURRENT),
+        ("pfet cascode drain via3", "via3", len(DRAIN_STUBS), UNIT_CURRENT),
         ("off cascode drain via3", "via3", 4, UNIT_CURRENT),
         ("unit degeneration via1", "via1", 2, UNIT_CURRENT),
         ("unit degeneration via3", "via3", 1, UNIT_CURRENT),
