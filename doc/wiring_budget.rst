@@ -31,12 +31,13 @@ spine on the centre line of each row carries the risers that feed the rows from 
   drop of three via2s, four via3s and a met4 column, and met3 runs beside the met2 gate straps
   wherever no other met3 crosses them. Where a riser crosses the other input's trunk, the trunk
   passes under it on met4.
-- xp and xn are 1 um met4 tracks 7 um apart, narrow because their capacitance sets the bandwidth.
+- xp and xn are 0.6 um met4 tracks 7 um apart, narrow because their capacitance sets the bandwidth
+  (note Bandwidth of the extracted tracking-load core).
   Met5 risers 28.25 um either side of the centre join the two rows' tracks and pass over the gain
   resistor's outer ends, the sense points, where a 1.4 um met4 bus takes them down.
 - The pin lines g0 to g3 run below the nfet driver's local tracks and vcas, 34 um from xp.
 
-A segment is 84.5 um high. Above the nfet gates' driver and its tracks (up to vcas at 35.2 um)
+A segment is 89.1 um high. Above the nfet gates' driver and its tracks (up to vcas at 35.2 um)
 it holds, from the row's edge towards the load:
 
 .. list-table::
@@ -51,18 +52,19 @@ it holds, from the row's edge towards the load:
        qf, qn, pc, copies of g, gb and vbn, then vcr and a vdd copy), the ramp capacitors xc3 and
        xc4 above the tracks at the segment's ends
    * - outputs
-     - 61.6 um, 68.6 um
+     - 62.0 um, 69.0 um
      - xp and xn tracks
    * - load units
-     - 69.5 um to 84.0 um
+     - 74.1 um to 88.5 um
      - unit vdd track (1.6 um) on the ring line, unit vss track (1.2 um), and outwards from the
        centre on each side the on cascode, the off cascode, the load unit and its degeneration;
-       vgl runs on the units' gate strap at 83.14 um
+       vgl runs on the units' gate strap at 87.74 um
 
 The driver's copies of g, gb and vbn join the row's lines once each, on met3 columns that a search
 of the segment's met3 places. The on cascodes' gate lines meet at the segment's centre and drop
-there to the driver, and each on cascode drain drops on its own met3 stub to its output track
-(xn is 3.8 um below the cascode's drain strap, xp 10.8 um).
+there to the driver. The middle two drains of each on cascode drop on met3 stubs to the output
+track (xn is 8.0 um below the cascode's drain strap, xp 15.0 um). The unit vdd track keeps 4.8 um
+from xn, because at 0.4 um it gave xn 153 fF to vdd.
 
 The load band between the rows is 53.5 um high. The centre-tap capacitor (45 um) stands on the
 centre line under the vss and input risers. Outwards from it on each side come the gain resistor
@@ -82,7 +84,7 @@ of the kit's res_generic and via models, at 85 C. The currents are those of full
 unit vdd track, taken as fed at the centre. The drawn track is also fed at the row ends through the
 vdd riser, which the figure leaves out. The pin lines' coupling comes from the extracted netlist,
 ``python3 layout/budget.py build/extracted/core.spice`` after ``make netlist``. The figures below
-are those of the tracking-load core at commit d1bcd56, from its extracted layout where they need
+are those of the tracking-load core at commit 0f22c84, from its extracted layout where they need
 capacitance and from its drawn geometry otherwise.
 
 .. list-table::
@@ -93,16 +95,16 @@ capacitance and from its drawn geometry otherwise.
      - drawn core
    * - inp, inn noise resistance at full gain
      - 3 ohm
-     - 1.24 ohm, 1.17 ohm
+     - 1.27 ohm, 1.19 ohm
    * - inp, inn to the farthest gate
      - 10 ohm
-     - 12.70 ohm, 10.09 ohm
+     - 12.75 ohm, 10.14 ohm
    * - xp, xn from an nfet cascode drain to the sense point
      - 1 ohm
-     - 35.4 ohm
+     - 46.2 ohm
    * - tail IR rise over the vss port
      - 0.5 mV
-     - 0.98 mV (0.38 mV between tails)
+     - 1.00 mV (0.38 mV between tails)
    * - load units' vdd drop, difference of the halves
      - 5 mV, 0.5 mV
      - 8.5 mV, 0 mV
@@ -111,13 +113,14 @@ capacitance and from its drawn geometry otherwise.
      - 0.26 (the single via3 of a unit's degeneration)
    * - pin lines to xp against xn
      - within 10 %
-     - 6.9 % (g0, 0.231 fF against 0.247 fF)
+     - 7.0 % (g0, 0.228 fF against 0.244 fF)
 
 The input, output and tail figures grew from those of the first load's drawing (12.19 ohm,
-34.0 ohm, 0.84 mV) because the core is 69 um taller: the input and vss risers are longer, and each
-nfet cascode's drain now crosses the pfet driver's zone to reach its track. The density list also
-holds the pfet cascodes' drain stubs (31 uA a stub, four a cascode) and the unit vdd and vss tracks
-(1 mA on the busiest half row).
+34.0 ohm, 0.84 mV) because the core is 78 um taller: the input and vss risers are longer, and each
+nfet cascode's drain now crosses the pfet driver's zone to reach its track. The output figure was
+35.5 ohm with 1 um output tracks and became 46.2 ohm with 0.6 um tracks. The density list also
+holds the pfet cascodes' drain stubs (62.5 uA a stub, two a cascode) and the unit vdd and vss
+tracks (1 mA on the busiest half row).
 
 Attempts
 --------

@@ -379,7 +379,7 @@ RAMP_PFET_EXITS = (47.6, 46.6)  # m4 from the top and bottom plates, below the c
 COPIES = {"g": "gc", "gb": "gbc", "vbn": "vbnc"}  # the zone's own tracks for the row's driver inputs
 
 # LOAD UNITS
-UNIT_RING = 74.9  # on the unit vdd track, which ties the n-well; 4.6 um from xn, whose coupling to it costs bandwidth
+UNIT_RING = 74.9  # on the unit vdd track, which ties the n-well; 4.8 um from xn, whose coupling to it costs bandwidth
 UNIT_ROWS = {"up": 75.9, "drain": 77.0, "source": 78.3, "supply": 81.5}  # drain row on the unit vss track
 UNIT_CENTRE_GAP = 1.8  # each side of the centre, for the gate drops
 DRAIN_STUBS = (3, 5)  # on cascode drain strips with a stub to the output track
