@@ -145,14 +145,6 @@ class Drawing:
     def __init__(self, devices, name="core"):
         self.cell = gdstk.Cell(name)
         self.devices = devices
-        self.stubs = []
-        self.blocked = []  # output stubs of the row below, which the load's drops must miss
-
-    def clear(self, x, space=1.0):
-        """x moved right until it is clear of every blocked column."""
-        while any(abs(x - other) < space for other in self.blocked):
-            x += 0.1
-        return snap(x)
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -199,7 +191,6 @@ class Drawing:
 
     def stub(self, x, y0, y1, top="m4", bottom="m2"):
         """Vertical m3 from a strap or track at y0 to one at y1."""
-        self.stubs.append((x, min(y0, y1), max(y0, y1)))
         reach = max(0.2, 0.35 - abs(y1 - y0) / 2)  # a stub between two nearly level lines still needs the m3 area
         self.rect("m3", x - STUB / 2, min(y0, y1) - reach, x + STUB / 2, max(y0, y1) + reach)
         for y, layer in ((y0, bottom), (y1, top)):
