@@ -43,7 +43,7 @@ on xp and xn.
      - units 4.6 um from xn, two drain stubs an on pfet cascode instead of four
      - 399.6, 403.8, 389.7 MHz
      - 495 fF, 484 fF
-   * - this note's commit
+   * - 0f22c84
      - xp and xn tracks 0.6 um wide instead of 1.0 um
      - 401.3, 405.5, 391.3 MHz
      - 484 fF, 475 fF

@@ -91,7 +91,7 @@ Four project rows are missed and stand in signoff/pending with their best figure
 
 The core is drawn in two rows of segments about the load band and fed from its centre. The vss port sits on a met5 riser that joins both rows' tail straps on the centre line, the inputs rise beside it onto met5 trunks that feed each segment's gate straps at its middle, and xp and xn are sensed at the gain resistor's ends under their met5 risers. Each segment holds, above its input pair and the nfet gates' driver, the pfet gates' driver with its ramp capacitors, its xp and xn tracks, and its load units with their degeneration and the pfet cascodes. The band between the rows holds the centre-tap capacitor on the centre line and, on each side, the gain resistor half, the keeper, the trim source and the Miller capacitor with its resistor. The design note Core floorplan and wiring budget gives the arrangement and the budget's figures, which `make layout` prints. The layout is shown in doc/core_layout.png, made by `make plots-layout`.
 
-`signoff run -j 2 signoff/core.toml` on commit 0f22c84 gave SIGNOFF PASS. The core is 742 um by 241 um, 178,970 um2 (core.area_um2, from its LVS), and carries 14,571 fF of extracted wiring capacitance. It passes both DRC decks with no violation, matches LVS (658 devices, 17 ports) and gives core_noise of 1.44 nV/rtHz at typical and 1.10 to 1.80 nV/rtHz over the four corners, and its planted layout fault (the g0 segment's on-cascode drains crossed) is caught by LVS. On the same drawing the gain bench at slow_hot (`signoff sim signoff/thovra.toml gain --corner slow_hot`, extracted core, the other blocks on their schematics) gave a full gain of 22.86 dB and a lowest bandwidth of 401.3 MHz at the 0.9 V input common mode (405.5 MHz at 0.8 V, 391.3 MHz at 1.0 V), against 532 MHz on the schematic, so the bandwidth row is met with almost no margin (note Bandwidth of the extracted tracking-load core). In the run of the table, the two planted circuit faults of signoff/thovra.toml were caught: input devices of 8 fingers of 12 um by the gate_resistance row (0.39 to 0.48 nV/rtHz), and a segment schematic with its tail at half width by model_agreement (3.4 dB to 3.9 dB).
+`signoff run -j 2 signoff/core.toml` on commit 0f22c84 gave SIGNOFF PASS. The core is 742 um by 241 um, 178,970 um2 (core.area_um2, from its LVS), and carries 14,571 fF of extracted wiring capacitance. It passes both DRC decks with no violation, matches LVS (658 devices, 17 ports) and gives core_noise of 1.44 nV/rtHz at typical and 1.10 to 1.80 nV/rtHz over the four corners, and its planted layout fault (the g0 segment's on-cascode drains crossed) is caught by LVS. On the same drawing the gain bench at slow_hot (`signoff sim signoff/thovra.toml gain --corner slow_hot`, extracted core, the other blocks on their schematics) gave a full gain of 22.86 dB and a lowest bandwidth of 401.3 MHz at the 0.9 V input common mode (405.5 MHz at 0.8 V, 391.3 MHz at 1.0 V), against 532 MHz on the schematic, so the bandwidth row is met with almost no margin (note Bandwidth of the extracted tracking-load core). The noise bench at typical on the same extracted core gave 1.44 nV/rtHz at full gain and a noise drop of 15.8 dB. In the run of the table, the two planted circuit faults of signoff/thovra.toml were caught: input devices of 8 fingers of 12 um by the gate_resistance row (0.39 to 0.48 nV/rtHz), and a segment schematic with its tail at half width by model_agreement (3.4 dB to 3.9 dB).
 
 Before the corners were closed, every block's shortest bench was run at six crossings of the supply, temperature, process and passive corners (doc/crossings.rst, schematic). Each design failure met so far has a note in doc/, and the design review record is doc/design_review.rst.
 
