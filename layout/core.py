@@ -44,7 +44,7 @@ DEVICES = {
     "keeper_cascode": (NFET_LVT, dict(w=2, l=0.15, nf=1, **ONE_SIDE)),
     "keeper_sink": (NFET_LVT, dict(w=2, l=2, nf=2, **ONE_SIDE)),
     "trim": (PFET, dict(w=6, l=0.5, nf=4, **ONE_SIDE)),
-    "resistor": (RES, dict(l=1.5, viagb=100)),  # one 158 ohm half of R_L
+    "resistor": (RES, dict(l=1.2, viagb=100)),  # one 141 ohm half of R_L
     "miller": (MIM, dict(w=22, l=22)),
     "miller_resistor": (RES_MILLER, dict(l=3.7, viagb=100)),
     # The generator stops at 30 um unless told otherwise, and LVS compares one 45 um device.
