@@ -47,12 +47,22 @@ on xp and xn.
      - xp and xn tracks 0.6 um wide instead of 1.0 um
      - 401.3, 405.5, 391.3 MHz
      - 484 fF, 475 fF
+   * - R_L change
+     - R_L halves of 141 ohm (l 1.2 um) instead of 158 ohm, the drawing otherwise unchanged
+     - 420.7, 424.9, 410.8 MHz
+     - unchanged
 
-Status
-------
+Fix
+---
 
-The specification's bandwidth row is met at the 0.9 V input common mode with 1.3 MHz to spare, and
-the lowest bandwidth at 1.0 V stays below 400 MHz. The narrower output tracks raise the drain to
+R_L halves of 141 ohm instead of 158 ohm raise the lowest bandwidth at slow_hot to 420.7 MHz
+(410.8 MHz at an input common mode of 1.0 V) and cost about 1 dB of full gain, which is
+21.87 dB at slow_hot and 17.76 dB at fast_hot on the schematic. Full-gain noise rises from
+1.80 to 1.87 nV/rtHz at fast_hot (build/run/gain_sh_x, build/run/noise_fh_x, extracted
+core; build/run/rl140, schematic).
+
+Before that fix the specification's bandwidth row was met at the 0.9 V input common mode with
+1.3 MHz to spare, and the lowest bandwidth at 1.0 V stayed below 400 MHz. The narrower output tracks raise the drain to
 sense-point resistance of the wiring budget from 35.5 ohm to 46.2 ohm, which sits in series with
 the cascodes' outputs and does not move the sensed voltage. Each attempt above gained 2 MHz to
 4 MHz, so the drawing alone is unlikely to give the margin. A lower R_L would, at the cost of full
