@@ -321,6 +321,9 @@ def fit_keepers(folder):
     return Keepers(admittance=complex(admittance(output)), noise=noise, current=abs(operating["i(vdp)"]))
 
 
+LEAKAGE_FLOOR = 1e-9  # A
+
+
 def gate_volts_for(sweep_path, currents):
     """vgp that sets each code's source current, from the swept current of one source."""
     try:
@@ -328,7 +331,9 @@ def gate_volts_for(sweep_path, currents):
     except spice.SpiceError as failure:
         raise ModelError(str(failure)) from None
     gate, current = table[:, 0], np.abs(table[:, 1])
-    if np.any(np.diff(current) > 0):
+    # Once the source is off, its leakage wobbles by a few femtoamperes from point to point.
+    live = np.maximum(current[:-1], current[1:]) > LEAKAGE_FLOOR
+    if np.any((np.diff(current) > 0) & live):
         raise ModelError(f"{sweep_path}: the source current does not fall as vgp rises")
     volts = {}
     for code, target in currents.items():

@@ -229,6 +229,16 @@ def test_gate_volts_refuse_a_current_out_of_range_or_a_rising_sweep(tmp_path):
         blocks.gate_volts_for(rising, {15: 1e-3})
 
 
+def test_gate_volts_pass_over_leakage_once_the_source_is_off(tmp_path):
+    # as seen at slow_cold: 0.8 pA wobbling by 0.1 fA where the trim source is off
+    currents = np.concatenate([np.linspace(3e-3, 0, 34), [7.98e-13, 7.981e-13, 7.98e-13]])
+    volts = blocks.gate_volts_for(sweep_file(tmp_path / "s.txt", currents), {15: 1.5e-3})
+    assert volts[15] == pytest.approx(0.825, rel=0.02)
+    bump = np.concatenate([np.linspace(3e-3, 1e-3, 30), [1.1e-3], np.linspace(1e-3, 0, 6)])
+    with pytest.raises(blocks.ModelError, match="does not fall"):
+        blocks.gate_volts_for(sweep_file(tmp_path / "b.txt", bump), {15: 2e-3})
+
+
 SEGMENT_DEVICES = ("xm1", "xm2", "xm3", "xm4", "xm5", "xm6", "xm7") + blocks.LOAD_UNITS
 
 
