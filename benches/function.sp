@@ -10,11 +10,12 @@
 * TIMING
 * Mute holds until 2.0 us. After the 1 us ramp the core and output common modes are
 * within 1 mV of their final values by 1.39 us at slow_cold, the slowest corner. Every
-* later code holds 400 ns: 190 ns to settle, then two periods measured up to 10 ns before
-* the next edge.
+* later code holds 600 ns: 390 ns to settle, then two periods measured up to 10 ns before
+* the next edge. The extracted core's common mode still moved over 1 mV 190 ns after the
+* step from 7 to 8.
 .param ramp=1u
 .param start=1.6u
-.param dwell=400n
+.param dwell=600n
 .param edge=1n
 .param amp=2m                     $ per side; 0.01 dB of compression at code 15
 

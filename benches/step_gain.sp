@@ -13,7 +13,7 @@
 * start + k*dwell, each step with real edges.
 .param ramp=1u
 .param start=1.6u
-.param dwell=400n
+.param dwell=600n
 .param edge=1n
 .param amp=2m                     $ per side, as in the function bench
 
