@@ -9,15 +9,15 @@ An off segment steers its tail current to vdd through a second pair of cascodes,
 ```
                g3 g2 g1 g0 (8, 4, 2, 1 segments)
                      |
- inp --+--> [ transconductor: 15 segments, gate drivers, keepers ] --+-- xp --> [ output ] --> outp
- inn --+                                                             +-- xn --> [ stage  ] --> outn
-   |                                                                 |
-   |                 [ load: two 158 ohm halves, centre tap, trim sources, Cc, tap capacitor ]
+ inp --+--> [ transconductor: 15 segments, each with its load units, ] --+-- xp --> [ output ] --> outp
+ inn --+    [ nfet and pfet steering and gate drivers; keepers       ]   +-- xn --> [ stage  ] --> outn
+   |                                                                     |
+   |                 [ load: two 141 ohm halves, centre tap, trim sources, Cc, tap capacitor ]
    |                       | tap                ^ vgp
    |                       v                    |
    |                 [ CMFB amplifier ] --------+
    |                       ^ vcmref
-   +--> [ bias: input CM sense, replica vcas loop, held-drain references ] --> every tail, keeper and vcas
+   +--> [ bias: input CM sense, replica vcas loop, held-drain references ] --> tails, keepers, vcas, vcr, vgl
          ^ iref
 ```
 

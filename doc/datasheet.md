@@ -9,19 +9,19 @@ Every figure below names its source. "Extracted" is the whole circuit with the c
 ```
                g3 g2 g1 g0 (8, 4, 2, 1 segments)
                      |
- inp --+--> [ transconductor: 15 segments, gate drivers, keepers ] --+-- xp --> [ output ] --> outp
- inn --+                                                             +-- xn --> [ stage  ] --> outn
-   |                                                                 |
-   |                 [ load: two 158 ohm halves, centre tap, degenerated pfet sources, Cc ]
+ inp --+--> [ transconductor: 15 segments, each with its load units, ] --+-- xp --> [ output ] --> outp
+ inn --+    [ nfet and pfet steering and gate drivers; keepers       ]   +-- xn --> [ stage  ] --> outn
+   |                                                                     |
+   |                 [ load: two 141 ohm halves, centre tap, trim sources, Cc, tap capacitor ]
    |                       | tap                ^ vgp
    |                       v                    |
    |                 [ CMFB amplifier ] --------+
    |                       ^ vcmref
-   +--> [ bias: input CM sense, replica vcas loop, held-drain references ] --> every tail, keeper and vcas
+   +--> [ bias: input CM sense, replica vcas loop, held-drain references ] --> tails, keepers, vcas, vcr, vgl
          ^ iref
 ```
 
-An off segment steers its tail current to vdd through a second pair of cascodes, so every input pair conducts at every code. The input capacitance, the tail bias and the supply current therefore do not move with the gain code. A code step commutates a segment's current over about 40 ns.
+An off segment steers its tail current to vdd through a second pair of cascodes, so every input pair conducts at every code, and the input capacitance and the tail bias do not move with the gain code. Each segment's own pfet load units follow it: steered into xp and xn when it is on and to ground when it is off, so the load current follows the code and the common-mode loop only trims the spread. An off unit's current goes to ground, so the supply current rises as segments turn off and is largest in mute. A code step commutates a segment's currents over about 40 ns.
 
 ## Pins
 
