@@ -21,7 +21,7 @@ Every figure below names its source. "Extracted" is the whole circuit with the c
          ^ iref
 ```
 
-An off segment steers its tail current to vdd through a second pair of cascodes, so every input pair conducts at every code, and the input capacitance and the tail bias do not move with the gain code. Each segment's own pfet load units follow it: steered into xp and xn when it is on and to ground when it is off, so the load current follows the code and the common-mode loop only trims the spread. An off unit's current goes to ground, so the supply current rises as segments turn off and is largest in mute. A code step commutates a segment's currents over about 40 ns.
+An off segment steers its tail current to vdd through a second pair of cascodes, so every input pair conducts at every code, and the input capacitance and the tail bias do not move with the gain code. Each segment's own pfet load units are steered into xp and xn when it is on and to ground when it is off, so the load current follows the code and the common-mode loop only trims the spread. An off unit's current goes to ground, so the supply current rises as segments turn off and is largest in mute. A code step commutates a segment's currents over about 40 ns.
 
 ## Pins
 
