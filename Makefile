@@ -119,21 +119,23 @@ model-steps: netlist
 
 # RC RECORD
 # The core's wiring resistance put back (signoff/records/rc.toml), for the wiring budget of the
-# layout. Too long for CI: one rc noise run took 27 minutes on one thread on the one-row core.
-# Like make records, it reads the drawn core as it stands.
+# layout. Too long for CI. Like make records, it reads the drawn core as it stands.
+# -D core_netlist= is needed, because signoff/thovra.toml otherwise simulates the merged
+# capacitance-only netlist. Only the benches that solve with KLU are run: the noise deck needs
+# Sparse 1.3, which reaches no operating point on the rc netlist in useful time (design note
+# RC record of the drawn core).
 .PHONY: records-rc
 
 RC_CONFIG := signoff/records/rc.toml
-RC_JOBS ?= 2
+RC_RUNS := gain_slow_hot steps_typical gain_typical steps_slow_hot
+RC_JOBS ?= 3
 
 records-rc: setup
 	@test -f build/gds/core.gds || { echo "records-rc: build/gds/core.gds is missing, so run make layout first" >&2; exit 1; }
 	mkdir -p build/records/rc
-	for bench in noise gain steps; do \
-		$(SIGNOFF) sim $(RC_CONFIG) $$bench --corner typical,slow_hot -j $(RC_JOBS) \
-			--out build/records/rc/$$bench > build/records/rc/$$bench.log || { cat build/records/rc/$$bench.log; exit 1; }; \
+	for run in $(RC_RUNS); do \
+		bench=$${run%%_*}; corner=$${run#*_}; \
+		$(SIGNOFF) sim $(RC_CONFIG) $$bench --corner $$corner --samples 0 -D core_netlist= -j $(RC_JOBS) \
+			--out build/records/rc/$$run > build/records/rc/$$run.log || { cat build/records/rc/$$run.log; exit 1; }; \
 	done
-	$(SIGNOFF) sim $(RC_CONFIG) noise --corner fast_hot -j 1 \
-		--out build/records/rc/noise_fast_hot > build/records/rc/noise_fast_hot.log || { cat build/records/rc/noise_fast_hot.log; exit 1; }
-	@grep -hE "^(noise|gain|steps) " build/records/rc/noise.log build/records/rc/gain.log \
-		build/records/rc/steps.log build/records/rc/noise_fast_hot.log
+	@for run in $(RC_RUNS); do grep -hE "^(gain|steps) " build/records/rc/$$run.log; done
