@@ -133,8 +133,8 @@ Both netlists give their lowest bandwidth at code 15, and the rc run loses 26 MH
 every code. The full gain rises by 0.34 dB, and the step error grows from 0.102 dB to 0.133 dB,
 which still meets the 0.15 dB target. The operating point moves by a few millivolts, and the
 rc netlist gives an output offset of 5.5 mV at typical (outp 1.5957 V, outn 1.6012 V), where the
-capacitance-only netlist gives none. The open bandwidth row
-stands in signoff/pending under thovra_rc.
+capacitance-only netlist gives none. The open bandwidth row stands in signoff/pending under
+thovra_rc.
 
 Run times
 ---------
