@@ -122,6 +122,11 @@ signoff/thovra.toml BENCH --corner C`` into the folder named, both on the extrac
      - at most 0.2 dB
      - 0.133 (build/records/rc/steps_typical)
      - 0.102 (build/run/c_steps)
+   * - step error without mismatch (steps.error_db)
+     - slow_hot
+     - at most 0.2 dB
+     - 0.165 (build/records/rc/steps_slow_hot)
+     - 0.137 (build/run/c_steps_sh)
 
 The rc gain run was given ``--at vcm=0.9`` to fit one run of fifteen codes into the time there
 was, so it has no figure at 0.8 V or 1.0 V. The capacitance-only run at slow_hot gave a lowest
@@ -130,8 +135,9 @@ bandwidth of 409.4 MHz at 0.8 V and 403.5 MHz at 1.0 V beside the 407.3 MHz at 0
 The wiring resistance costs 28 MHz (7 %) of the lowest bandwidth at slow_hot, which takes it
 from 407 MHz to 379 MHz, below the specification's 400 MHz and far from the 450 MHz target.
 Both netlists give their lowest bandwidth at code 15, and the rc run loses 26 MHz to 28 MHz at
-every code. The full gain rises by 0.34 dB, and the step error grows from 0.102 dB to 0.133 dB,
-which still meets the 0.15 dB target. The operating point moves by a few millivolts, and the
+every code. The full gain rises by 0.34 dB. The step error grows from 0.102 dB to 0.133 dB at
+typical, which still meets the 0.15 dB target, and from 0.137 dB to 0.165 dB at slow_hot, which
+does not. The operating point moves by a few millivolts, and the
 rc netlist gives an output offset of 5.5 mV at typical (outp 1.5957 V, outn 1.6012 V), where the
 capacitance-only netlist gives none. The open bandwidth row stands in signoff/pending under
 thovra_rc.
@@ -151,6 +157,9 @@ work on the machine:
    * - rc steps at typical (fifteen operating points and AC points)
      - 1.7 minutes
      - 21.7 minutes
+   * - rc steps at slow_hot
+     - 1.8 minutes
+     - 19.2 minutes
    * - rc gain at slow_hot, 0.9 V (fifteen operating points and AC sweeps)
      - 1.5 minutes
      - 23.6 minutes
