@@ -151,12 +151,7 @@ RC record
 ---------
 
 signoff/records/rc.toml includes the sign-off configuration and extracts the core with its wire
-resistance (``make records-rc``). On the layout of commit f0c62c7 (6 um output tracks), ``signoff
-sim signoff/records/rc.toml noise --corner typical -j 1`` extracted a netlist of 132,167 resistors
-beside the devices in about 2 minutes. ngspice reached dynamic gmin stepping in the operating point
-about 7 minutes later and was still there when signoff's 30-minute limit stopped it. With
-``patience = 4`` in the configuration, a second run on the layout of commit c834fd9 entered dynamic
-gmin stepping within a minute of starting ngspice and was still in it after 43 minutes, when it was
-stopped by hand. No rc figure exists yet, so none of the targets' rc figures is shown here. The
-operating point of the rc netlist is the first thing to look at, for example with the resistance
-extracted only on the core's larger nets.
+resistance (``make records-rc``). The first noise runs never finished their operating point;
+the design note RC record of the drawn core records why (the Sparse solver that .noise needs
+cannot factor the rc netlist in time, and KLU, which can, does not run .noise) and gives the gain
+and step-law figures with the resistance put back, on the two-row core with the first load.

@@ -112,7 +112,7 @@ Both targets first install the Python packages in requirements.txt (numpy, pytes
 |---|---|
 | `make layout` | draws the core into build/gds/core.gds, placing device cells that Magic's generator writes from layout/cells.tcl |
 | `make plots-layout` | writes doc/core_layout.png from the GDS |
-| `make records-rc` | runs noise, gain and steps at typical and slow_hot and noise at fast_hot with the core's wiring resistance (signoff/records/rc.toml) into build/records/rc |
+| `make records-rc` | runs gain and steps at typical and slow_hot with the core's wiring resistance (signoff/records/rc.toml) into build/records/rc; noise does not run on the rc netlist (design note RC record of the drawn core) |
 | `make sim-all` | runs every bench at typical on the extracted core |
 | `make crossings` | runs every block's shortest bench at the crossing corners of signoff/crossings/thovra.toml, on the schematic |
 | `make tables` | writes the gm/ID tables to build/tables |
