@@ -47,12 +47,13 @@ sim-all: netlist
 # Run by hand on the extracted core and recorded in doc/crossings.rst; not part of the sign-off.
 CROSSINGS := slow_cold_high,fast_hot_low,fast_cold,slow_hot_passives_low,slow_cold_passives_low,fast_hot_passives_high
 
+# A missed row does not stop the record: every bench runs, and the target fails at the end.
 crossings: netlist
-	for bench in gain noise steps cmloop headroom startup function glitch; do \
+	status=0; for bench in gain noise steps cmloop headroom startup function glitch; do \
 		$(SIGNOFF) sim signoff/crossings/thovra.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
-			--out build/crossings/$$bench > build/crossings.$$bench.log || exit 1; \
-		grep -E "^$$bench " build/crossings.$$bench.log; \
-	done
+			--out build/crossings/$$bench > build/crossings.$$bench.log || status=1; \
+		grep -E "^($$bench |row )" build/crossings.$$bench.log; \
+	done; exit $$status
 
 # TESTS AND SIGN-OFF
 test: setup
