@@ -20,10 +20,11 @@ fast_hot_passives_high   ff       1.89 V  85 C   high
 =======================  =======  ======  =====  ===========
 
 Every figure below comes from the extracted core of the tracking-load revision (the
-merged-finger netlist of commit 1b9ef68's drawing), with the bias, CMFB amplifier and output
-stage on their schematics, from ``make crossings`` run at commit b8c856b up to the headroom
-bench and the startup, function and glitch benches run by hand with the same command line
-after the target stopped on the headroom bench's missed row (folders build/crossings/BENCH).
+merged-finger netlist of the drawing at commit b8c856b), with the bias, CMFB amplifier and
+output stage on their schematics. ``make crossings`` ran up to the headroom bench, where a
+missed row stopped it, and the startup, function and glitch benches were then run with the
+same command line (folders build/crossings/BENCH). The target now runs every bench and fails
+at the end.
 
 Results
 -------
