@@ -385,11 +385,16 @@ from the runs named in the design notes and in the README's results table.
 Open after the second revision
 ------------------------------
 
-- The code-step common-mode glitch (162 mV to 396 mV on the schematic) and the gain excursion
-  through single-code steps (2.70 dB at slow_cold) are still missed. Both come from the skew
-  between a segment's pfet and nfet crossings. Aligning the two ramp copies' gate loads is
-  the next attempt.
-- Three figures of the wiring budget miss (signoff/pending): the inp line to its farthest
-  gate, the output resistance from a cascode drain to the sense point, and the tail rise
-  over the vss port.
-- The crossing runs of doc/crossings.rst are those of the first revision, on the schematic.
+- The code-step common-mode glitch (275 mV to 471 mV on the extracted core, 162 mV to 396 mV on
+  the schematic) and the gain excursion through single-code steps (2.04 dB to 2.35 dB at
+  typical, slow_hot and slow_cold) are still missed, and so is the differential glitch at
+  slow_cold (4.2 mV). They come from the skew between a segment's pfet and nfet crossings.
+  Aligning the two ramp copies' gate loads is the next attempt.
+- At iref 60 uA a load unit and the CMFB tail keep under 50 mV at the hot corners, and a load
+  unit only 6 mV at the crossing fast_hot_passives_high (doc/crossings.rst).
+- Four figures of the wiring budget miss (signoff/pending): the inp line to its farthest gate,
+  the output resistance from a cascode drain to the sense point, the tail rise over the vss
+  port and the load units' vdd drop.
+- The rc record gives no noise figure (ngspice cannot run .noise on the rc netlist), and its
+  bandwidth, 379 MHz at slow_hot on the two-row core with the first load, misses 400 MHz. It
+  was not rerun on the tracking-load core.
