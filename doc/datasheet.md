@@ -48,7 +48,7 @@ The gain code is g0 + 2 g1 + 4 g2 + 8 g3, and equals the number of segments on. 
 | Reference current | 40 uA to 60 uA into iref, 50 uA nominal (the saturation row is also judged at 40 uA and 60 uA, the other rows at 50 uA) |
 | Gain pins | static CMOS levels, vss or vdd |
 
-The iref range is shown by the signal_headroom_iref row, run as `signoff sim signoff/thovra.toml headroom --corner typical,slow_cold,slow_hot,fast_hot --at iref=40e-6,60e-6 --at vcm=0.8,0.9,1.0` (extracted core, see the note "Bias start-up with a late input common mode, and the iref range"). Every bias device keeps at least 56.5 mV of saturation margin at 40 uA and 60 uA, and the row is missed only at slow_cold and 60 uA, where the CMFB amplifier's output sink has 29.4 mV.
+The iref range is judged by the signal_headroom_iref row (headroom bench at iref 40 uA and 60 uA, input common mode 0.8 V to 1.0 V). At 40 uA every judged device keeps its 50 mV at every corner. At 60 uA the row is missed at slow_hot and fast_hot, where the CMFB tail and a load unit, whose currents rise with iref, keep under 50 mV (main figures below).
 
 The sign-off corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C, high passives), slow_hot (ss, 1.71 V, 85 C, high passives) and fast_hot (ff, 1.89 V, 85 C, low passives). Mismatch rows use 30 fixed-seed samples.
 
@@ -156,10 +156,11 @@ The technique comes from bipolar audio preamplifiers, whose input stage is N ide
 - In a bipolar stage the base current carries shot and flicker noise, so paralleling at a fixed total current reduces only the noise of the base spreading resistance, and at a fixed current per device an optimum N exists once the source resistance counts (sections 1.2 to 1.4). A MOSFET has no gate current noise, and N MOSFETs sharing one fixed current are only one wider device (section 2.1). Thovra therefore keeps the current of every device constant (section 2.2) and switches whole segments, each with its own tail.
 - The bipolar input current noise grows with N. Thovra's only input current term is the channel noise flowing into the gate capacitance, and an off segment keeps its pair biased, so that capacitance and this term stay the same at every code.
 - The base spreading resistance becomes the gate resistance. The kit's MOS models carry none, so the input devices are split into 48 fingers of 2 um each, contacted at one end, and the model carries the term from the finger geometry (0.11 nV/rtHz at full gain, against the project's 0.2 nV/rtHz row).
-- At a constant current per device, the stage current of the report's circuit grows with N. Here the off segments' current is steered to vdd instead of switched off, so the supply current is the same at every code and the input's capacitance and bias do not move with the gain.
+- At a constant current per device, the stage current of the report's circuit grows with N. Here the off segments' tail current is steered to vdd instead of switched off, so the input's capacitance and bias do not move with the gain. Each segment's load units follow it, into the load when it is on and to ground when it is off, so the supply current is largest in mute, where every unit's current goes to ground.
 
 ## Not built
 
 - The automatic gain loop of a later version, which closes a peak detector and a small controller around the gain pins, is not part of this IP. The pins are static, and there is no clocked logic.
-- Three of the project's own rows are missed (start-up at slow_cold, and both code-step glitch rows). The common-mode loop slews vgp slowly when a code step changes the load current by up to 1.9 mA a side, and the same late settling sets the start-up figure. The design notes in doc/ record the attempts, and doc/design_review.rst proposes a load whose current does not change with the code.
+- Four of the project's own rows are missed and stand in signoff/pending: the code-step common-mode and differential glitches, the gain excursion through single-code steps, and the saturation margin at iref 60 uA at the hot corners. The first three come from the skew between a segment's pfet and nfet crossings (doc/steering_crossings.rst).
 - Only the core is drawn. The bias, CMFB amplifier and output stage are judged from their schematics, with junction areas and wire-load estimates.
+- The rc record gives the bandwidth and step law with the wiring's resistance on the two-row core with the first load, and no noise figure (doc/rc_record.rst).
