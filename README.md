@@ -50,50 +50,48 @@ The amplifier is non-inverting. A rising inp lowers xp and raises outp, so outp 
 
 ## Results
 
-The table below is that of the first drawn core, with one pair of load sources. The tracking load of the second revision has so far been run on its schematic only, bench by bench, and its figures and open rows are in signoff/pending and in the design notes on steering crossings and on the code-step glitch.
+Every figure below comes from `.ci/run` (the `make check` sign-off: `signoff run signoff/thovra.toml` and `signoff run signoff/core.toml`) on a clean clone of commit 1b9ef68. The core (transconductor and load) is simulated from its extracted layout, capacitance only, through the merged-finger copy of Magic's netlist (doc/merged_netlist.rst). The bias, CMFB amplifier and output stage are simulated from their schematics, which carry junction areas and wire-load estimates. The model rows come from the model bench of the same run: model_agreement compares the model, fitted to block simulations of the schematics, with the whole circuit on the extracted core, and the gate-resistance row is the model's alone, because the kit's transistor models carry no gate resistance.
 
-Every figure below comes from `signoff run signoff/thovra.toml` (the sign-off of `make check`) in `.ci/run` on a clean clone of commit f591ca1, on the present netlists, and a second `.ci/run` on commit e717920 gave the same figures. The run before it, without the model, gave the same figures for every other row. The core (transconductor and load) is simulated from its extracted layout, capacitance only, and the bias, CMFB amplifier and output stage from their schematics, which carry junction areas and an estimate of the vbn wire. The core-alone noise row comes from `signoff run signoff/core.toml` on the same layout. The two model rows come from the model bench in the same run: model_agreement compares the model, fitted to block simulations of the schematics, with the whole circuit on the extracted core, and the gate-resistance row is the model's alone, because the kit's transistor models carry no gate resistance.
-
-The table was made on the one-row core. The core has since been redrawn in two rows about the load (below), and the whole sign-off has not been run on it yet.
-
-The transient benches (function, power, startup, glitch) drive the inputs with 1 ns edges through 50 ohm per side. The small-signal benches (noise, gain, steps, cmloop) use an AC source through the same 50 ohm, where edges do not apply. Rows with an input common-mode range give the worse of 0.8 V and 1.0 V (and 0.9 V where marked).
+The transient benches (function, power, startup, glitch, step_gain) drive the inputs with 1 ns edges through 50 ohm per side. The small-signal benches (noise, gain, steps, cmloop) use an AC source through the same 50 ohm. Rows with an input common-mode range give the worst of 0.8 V, 0.9 V and 1.0 V, and the iref row the worst of 40 uA and 60 uA.
 
 | row | limit | typical | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| noise at full gain (noise.full_nv) | at most 3.0 nV/rtHz | 1.48 | 1.12 | 1.76 | 1.87 |
-| noise drop, 1 to 15 segments (noise.drop_db) | at least 9 dB, typical | 16.8 | | | |
-| full gain (gain.full_db) | at least 12 dB | 21.0 | 24.9 | 21.3 | 17.3 |
-| full gain at input CM 0.8 V and 1.0 V (own row) | at least 12 dB | 21.0 | 24.8 | 21.2 | 17.2 |
-| gain range (gain.range_db) | at least 20 dB | 23.4 | 23.4 | 23.4 | 23.4 |
-| lowest bandwidth (gain.bw_min_mhz) | at least 400 MHz | 491 | 459 | 445 | 521 |
-| step error, 30 mismatch samples (steps.error_db) | at most 0.5 dB | 0.215 | | | 0.214 (own row) |
-| step error without mismatch (own row) | at most 0.2 dB | 0.102 | 0.111 | 0.135 | 0.111 |
-| CM loop margin, codes 1 to 15 (cmloop.pm_min_deg) | at least 55 deg | 73.8 | 76.0 | 75.9 | 71.7 |
-| CM loop margin in mute (cmloop.pm_mute_deg, own row) | at least 55 deg | 67.5 | 70.6 | 70.3 | 64.7 |
-| saturation margin, tails and steering (headroom.margin_min_mv) | at least 0 mV, slow_cold | | 116.7 | | |
-| saturation margin, every judged device, input CM 0.8 V to 1.0 V (own row) | at least 50 mV | 123.9 | 77.8 | 76.3 | 112.0 |
-| tail current error, input CM 0.8 V and 1.0 V (own row) | at most 5 % | 1.40 | 2.10 | 2.76 | 1.10 |
-| supply power at full gain (power.full_mw) | at most 12 mW, typical | 9.76 | | | |
-| smallest gain step (function.min_step_db) | at least 0.1 dB | 0.591 | 0.587 | 0.587 | 0.591 |
-| common-mode shift over codes (function.cm_shift_mv) | at most 25 mV | 9.3 | 10.0 | 11.2 | 9.4 |
-| start-up, bias within 1 % (own row) | at most 1.0 us | 0.85 | 1.06 | 0.91 | 0.65 |
-| code-step common-mode glitch (own row) | at most 50 mV | 816 | 841 | 725 | 793 |
-| code-step differential glitch (own row) | at most 3 mV | 11.2 | 14.7 | 12.5 | 8.6 |
-| noise at full gain, core configuration (core_noise) | at most 3.0 nV/rtHz | 1.12 to 1.87 over the four corners | | | |
-| model against transistors (model.noise_error_db) | at most 1 dB | 0.002 | 0.025 | 0.032 | 0.021 |
+| noise at full gain (noise.full_nv) | at most 3.0 nV/rtHz | 1.48 | 1.12 | 1.75 | 1.87 |
+| noise drop, 1 to 15 segments (noise.drop_db) | at least 9 dB, typical | 16.4 | | | |
+| full gain (gain.full_db) | at least 12 dB | 21.6 | 25.4 | 21.9 | 17.8 |
+| full gain at input CM 0.8 V and 1.0 V (own row) | at least 12 dB | 21.5 | 25.3 | 21.8 | 17.7 |
+| gain range (gain.range_db) | at least 20 dB | 23.5 | 23.5 | 23.4 | 23.5 |
+| lowest bandwidth (gain.bw_min_mhz) | at least 400 MHz | 456 | 440 | 421 | 472 |
+| step error, 30 mismatch samples (steps.error_db) | at most 0.5 dB | 0.253 | | | 0.277 (own row) |
+| step error without mismatch (own row) | at most 0.2 dB | 0.057 | 0.073 | 0.083 | 0.069 |
+| CM loop margin, codes 1 to 15 (cmloop.pm_min_deg) | at least 55 deg | 66.1 | 74.2 | 68.7 | 59.7 |
+| CM loop margin in mute (cmloop.pm_mute_deg, own row) | at least 55 deg | 61.4 | 67.1 | 63.3 | 57.2 |
+| saturation margin, tails and steering (headroom.margin_min_mv) | at least 0 mV, slow_cold | | 74.0 | | |
+| saturation margin, every judged device (own row) | at least 50 mV | 109.2 | 73.7 | 71.0 | 77.4 |
+| saturation margin at iref 40 uA and 60 uA (own row) | at least 50 mV | 90.8 | 55.5 | 39.0, missed | 37.9, missed |
+| tail current error (own row) | at most 5 % | 1.66 | 3.16 | 3.50 | 0.78 |
+| supply power at full gain (power.full_mw) | at most 12 mW, typical | 9.63 | | | |
+| supply power, largest over the 16 codes (own row) | at most 17 mW, typical | 16.1 (mute) | | | |
+| smallest gain step (function.min_step_db) | at least 0.1 dB | 0.593 | 0.589 | 0.592 | 0.594 |
+| common-mode shift over codes (function.cm_shift_mv) | at most 25 mV | 3.4 | 4.8 | 4.4 | 2.2 |
+| start-up, bias within 1 % (own row) | at most 1.0 us | 0.73 | 0.90 | 0.80 | 0.54 |
+| peak supply current at start-up (own row) | at most 11 mA | 6.67 | 6.14 | 6.22 | 10.27 |
+| code-step common-mode glitch (own row) | at most 50 mV | 275, missed | 471, missed | 281, missed | 312, missed |
+| code-step differential glitch (own row) | at most 3 mV | 2.60 | 4.23, missed | 2.62 | 2.03 |
+| gain excursion through single-code steps (own row) | at most 0.5 dB | 2.04, missed | 2.50, missed | 2.26, missed | 0.43 |
+| noise at full gain, core configuration (core_noise) | at most 3.0 nV/rtHz | 1.48 | 1.12 | 1.76 | 1.86 |
+| model against transistors (model.noise_error_db) | at most 1 dB | 0.007 | 0.007 | 0.009 | 0.023 |
 | gate-resistance term at full gain, model (model.gate_nv, own row) | at most 0.2 nV/rtHz | 0.106 | 0.093 | 0.116 | 0.116 |
 
-The stretch rows are printed and gate nothing. Both are met: full-gain noise at typical is 1.48 nV/rtHz against 2 nV/rtHz, and the worst of the 30 step-error samples is 0.215 dB against 0.25 dB.
+Every row of the specification is met at every corner. The stretch noise row is met (1.48 nV/rtHz against 2 nV/rtHz at typical), and the stretch step row is missed by its worst sample (0.253 dB against 0.25 dB). The project's rows that are missed stand in signoff/pending with their best figures: the code-step glitches and the gain excursion through single-code steps, which come from the skew between a segment's pfet and nfet crossings (doc/steering_crossings.rst), and the saturation margin at iref 60 uA at the hot corners. Of the planted faults, the layout fault is caught by LVS and the wide input fingers by the gate-resistance row (0.39 to 0.48 nV/rtHz). The half-width tail in the segment schematic is refused by signoff before any bench, because the merged netlist no longer matches the patched schematic, and it is caught by model_agreement (3.68 dB at typical) only with Magic's own netlist; it is listed in signoff/pending.
 
-The datasheet (doc/datasheet.md) collects these rows with the figures that no row holds (compression, offset, supply rejection, input common-mode range) and the curves. The model (doc/model.rst) predicts the full-gain noise within 0.03 dB of the transistors at every corner from block simulations at the same corner, and its gate-resistance term stands for what the kit's models leave out.
+The whole `.ci/run` took 15 min 56 s on 8 cores, against 24 min 48 s for the first drawn core on Magic's netlist, although the tracking-load core holds 3,494 fingers against 2,419 and the run gained the step_gain bench, a late common-mode start-up case and the iref row. The merged netlist simulates the 30 mismatch samples of the steps bench about 12 times faster and the function transient about 3.4 times faster than Magic's (doc/merged_netlist.rst).
 
-Four project rows are missed and stand in signoff/pending with their best figures: start-up at slow_cold, both code-step glitch rows, and the saturation margin at 60 uA of iref at slow_cold, where the CMFB amplifier's output sink has 29 mV. The start-up, peak-current and iref figures of the bias block's revision are in the note "Bias start-up with a late input common mode, and the iref range", from single-bench runs. The common-mode loop slews vgp too slowly for a code step of up to 1.9 mA a side, and the same late settling sets the start-up figure. Their design notes in doc/ record the attempts so far.
+The core is drawn in two rows of segments about the load band and fed from its centre. The vss port sits on a met5 riser that joins both rows' tail straps on the centre line, the inputs rise beside it onto met5 trunks that feed each segment's gate straps at its middle, and xp and xn are sensed at the gain resistor's ends under their met5 risers. Each segment holds, above its input pair and the nfet gates' driver, the pfet gates' driver with its ramp capacitors, its xp and xn tracks, and its load units with their degeneration and the pfet cascodes. The band between the rows holds the centre-tap capacitor on the centre line and, on each side, the gain resistor half, the keeper, the trim source and the Miller capacitor with its resistor. The core is 742 um by 241 um, 178,970 um2 (core.area_um2), with 14,571 fF of extracted wiring capacitance, and passes both DRC decks and LVS in the same run. `make layout` prints the wiring budget of doc/wiring_budget.rst, and four of its figures miss the plan's budget (signoff/pending). The layout is shown in doc/core_layout.png, made by `make plots-layout`.
 
-The core is drawn in two rows of segments about the load band and fed from its centre. The vss port sits on a met5 riser that joins both rows' tail straps on the centre line, the inputs rise beside it onto met5 trunks that feed each segment's gate straps at its middle, and xp and xn are sensed at the gain resistor's ends under their met5 risers. Each segment holds, above its input pair and the nfet gates' driver, the pfet gates' driver with its ramp capacitors, its xp and xn tracks, and its load units with their degeneration and the pfet cascodes. The band between the rows holds the centre-tap capacitor on the centre line and, on each side, the gain resistor half, the keeper, the trim source and the Miller capacitor with its resistor. The design note Core floorplan and wiring budget gives the arrangement and the budget's figures, which `make layout` prints. The layout is shown in doc/core_layout.png, made by `make plots-layout`.
+With the wiring's resistance put back (the rc record, doc/rc_record.rst, on the two-row core with the first load), the lowest bandwidth at slow_hot falls from 407 MHz to 379 MHz and the systematic step error rises from 0.102 dB to 0.133 dB at typical. ngspice cannot run .noise on the rc netlist, so there is no rc noise figure.
 
-`signoff run -j 2 signoff/core.toml` on commit 0f22c84 gave SIGNOFF PASS. The core is 742 um by 241 um, 178,970 um2 (core.area_um2, from its LVS), and carries 14,571 fF of extracted wiring capacitance. It passes both DRC decks with no violation, matches LVS (658 devices, 17 ports) and gives core_noise of 1.44 nV/rtHz at typical and 1.10 to 1.80 nV/rtHz over the four corners, and its planted layout fault (the g0 segment's on-cascode drains crossed) is caught by LVS. On the same drawing the gain bench at slow_hot (`signoff sim signoff/thovra.toml gain --corner slow_hot`, extracted core, the other blocks on their schematics) gave a full gain of 22.86 dB and a lowest bandwidth of 401.3 MHz at the 0.9 V input common mode (405.5 MHz at 0.8 V, 391.3 MHz at 1.0 V), against 532 MHz on the schematic, so the bandwidth row is met with almost no margin (note Bandwidth of the extracted tracking-load core). The noise bench at typical on the same extracted core gave 1.44 nV/rtHz at full gain and a noise drop of 15.8 dB. In the run of the table, the two planted circuit faults of signoff/thovra.toml were caught: input devices of 8 fingers of 12 um by the gate_resistance row (0.39 to 0.48 nV/rtHz), and a segment schematic with its tail at half width by model_agreement (3.4 dB to 3.9 dB).
-
-Before the corners were closed, every block's shortest bench was run at six crossings of the supply, temperature, process and passive corners (doc/crossings.rst, schematic). Each design failure met so far has a note in doc/, and the design review record is doc/design_review.rst.
+The crossings of the specification's ranges were rerun on the extracted core (doc/crossings.rst). Each design failure met so far has a note in doc/, and the design review record is doc/design_review.rst. The datasheet (doc/datasheet.md) collects the rows with the figures that no row holds.
 
 ## Sign-off
 
@@ -114,7 +112,8 @@ Both targets first install the Python packages in requirements.txt (numpy, pytes
 | `make plots-layout` | writes doc/core_layout.png from the GDS |
 | `make records-rc` | runs gain and steps at typical and slow_hot with the core's wiring resistance (signoff/records/rc.toml) into build/records/rc; noise does not run on the rc netlist (design note RC record of the drawn core) |
 | `make sim-all` | runs every bench at typical on the extracted core |
-| `make crossings` | runs every block's shortest bench at the crossing corners of signoff/crossings/thovra.toml, on the schematic |
+| `make netlist` | extracts the drawn core and writes the merged-finger netlist that the sign-off simulates (tools/merge_fingers.py) |
+| `make crossings` | runs every block's shortest bench at the crossing corners of signoff/crossings/thovra.toml, on the extracted core |
 | `make tables` | writes the gm/ID tables to build/tables |
 | `make device-noise` | runs the one-device noise checks of the input and output devices |
 | `make records` | runs the datasheet's compression, offset, supply-rejection and input common-mode benches (signoff/records/thovra.toml) into build/records |
@@ -122,4 +121,4 @@ Both targets first install the Python packages in requirements.txt (numpy, pytes
 | `make model-steps` | measures the segment spread with 30 seeds and runs the model's step law over 1000 mismatch draws |
 | `make plots` | writes the datasheet's curves into doc/ from sign-off runs (the noise plot reads the output of `make model-sweep`) |
 
-The whole `make check` took 26 to 27 minutes on 8 cores, most of it in the 60 mismatch samples of the step law and the transients on the extracted core. CI runs `.ci/run`, which calls `make check`.
+The whole `make check` took 16 minutes on 8 cores, most of it in the transients and the 60 mismatch samples of the step law on the extracted core. CI runs `.ci/run`, which calls `make check`.
