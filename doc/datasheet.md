@@ -54,45 +54,47 @@ The sign-off corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.71 V, -40 C
 
 ## Main figures
 
-Rows marked "own" are the project's rows beside the specification's. Noise is input-referred at 10 MHz with the 50 ohm source noise excluded, unless the row says otherwise. The run column names the sign-off that made each figure: "thovra" is `signoff run signoff/thovra.toml` and "core" is `signoff run signoff/core.toml`, both from `.ci/run` on a clean clone of commit f591ca1 (26 minutes on 8 cores).
+Rows marked "own" are the project's rows beside the specification's. Noise is input-referred at 10 MHz with the 50 ohm source noise excluded, unless the row says otherwise. Every figure comes from `.ci/run` on a clean clone of commit 1b9ef68 (16 minutes on 8 cores): "thovra" is its `signoff run signoff/thovra.toml` and "core" its `signoff run signoff/core.toml`. The core is extracted (capacitance only, merged-finger netlist) and the other blocks are schematics.
 
 | Row | Limit | Typical | Worst | Corner of worst | Source | Run |
 |---|---|---|---|---|---|---|
 | noise at full gain | at most 3.0 nV/rtHz | 1.48 | 1.87 | fast_hot | extracted | thovra |
 | noise at full gain, stretch | at most 2.0 nV/rtHz at typical | 1.48 | 1.48 | typical | extracted | thovra |
-| noise drop from 1 to 15 segments, source included | at least 9 dB at typical | 16.8 | 16.8 | typical | extracted | thovra |
-| full gain | at least 12 dB | 21.0 | 17.3 | fast_hot | extracted | thovra |
-| full gain at input common mode 0.8 V and 1.0 V (own) | at least 12 dB | 21.0 | 17.2 | fast_hot, 0.8 V | extracted | thovra |
-| gain range, 1 to 15 segments | at least 20 dB | 23.4 | 23.4 | slow_hot | extracted | thovra |
-| lowest -3 dB bandwidth over codes 1 to 15 | at least 400 MHz | 491 | 445 | slow_hot | extracted | thovra |
-| step error against 20 log10(N), 30 samples | at most 0.5 dB | 0.215 (worst sample) | 0.215 | typical, sample 23 | extracted | thovra |
-| step error, stretch | at most 0.25 dB | 0.215 | 0.215 | typical, sample 23 | extracted | thovra |
-| step error, 30 samples at fast_hot (own) | at most 0.5 dB | | 0.214 | fast_hot, sample 23 | extracted | thovra |
-| step error without mismatch (own) | at most 0.2 dB | 0.102 | 0.135 | slow_hot | extracted | thovra |
-| CM loop phase margin, codes 1 to 15 | at least 55 deg | 73.8 | 71.7 | fast_hot | extracted | thovra |
-| CM loop phase margin in mute (own) | at least 55 deg | 67.5 | 64.7 | fast_hot | extracted | thovra |
-| saturation margin of tails and steering devices | at least 0 mV at slow_cold | | 116.7 | slow_cold | extracted | thovra |
-| saturation margin of every judged device, input CM 0.8 V to 1.0 V (own) | at least 50 mV | 123.9 | 76.3 | slow_hot, 0.8 V | extracted | thovra |
-| tail current error, input CM 0.8 V and 1.0 V (own) | at most 5 % | 1.40 | 2.76 | slow_hot, 1.0 V | extracted | thovra |
-| supply power at full gain | at most 12 mW at typical | 9.76 | 9.76 | typical | extracted | thovra |
-| smallest gain step in the whole-circuit transient | at least 0.1 dB | 0.591 | 0.587 | slow_cold | extracted | thovra |
-| common-mode shift over the 16 codes | at most 25 mV | 9.3 | 11.2 | slow_hot | extracted | thovra |
-| model against transistors, full-gain noise | at most 1 dB | 0.002 | 0.032 | slow_hot | model and extracted | thovra |
+| noise drop from 1 to 15 segments, source included | at least 9 dB at typical | 16.4 | 16.4 | typical | extracted | thovra |
+| full gain | at least 12 dB | 21.6 | 17.8 | fast_hot | extracted | thovra |
+| full gain at input common mode 0.8 V and 1.0 V (own) | at least 12 dB | 21.5 | 17.7 | fast_hot, 0.8 V | extracted | thovra |
+| gain range, 1 to 15 segments | at least 20 dB | 23.5 | 23.4 | slow_hot | extracted | thovra |
+| lowest -3 dB bandwidth over codes 1 to 15 | at least 400 MHz | 456 | 421 | slow_hot | extracted | thovra |
+| step error against 20 log10(N), 30 samples | at most 0.5 dB | 0.253 (worst sample) | 0.253 | typical | extracted | thovra |
+| step error, stretch | at most 0.25 dB | 0.253, missed | 0.253 | typical | extracted | thovra |
+| step error, 30 samples at fast_hot (own) | at most 0.5 dB | | 0.277 | fast_hot | extracted | thovra |
+| step error without mismatch (own) | at most 0.2 dB | 0.057 | 0.083 | slow_hot | extracted | thovra |
+| CM loop phase margin, codes 1 to 15 | at least 55 deg | 66.1 | 59.7 | fast_hot | extracted | thovra |
+| CM loop phase margin in mute (own) | at least 55 deg | 61.4 | 57.2 | fast_hot | extracted | thovra |
+| saturation margin of tails and steering devices | at least 0 mV at slow_cold | | 74.0 | slow_cold | extracted | thovra |
+| saturation margin of every judged device, input CM 0.8 V to 1.0 V (own) | at least 50 mV | 109.2 | 71.0 | slow_hot, 0.8 V | extracted | thovra |
+| saturation margin of every judged device at iref 40 uA and 60 uA (own) | at least 50 mV | 90.8 | 37.9, missed | fast_hot, 60 uA | extracted | thovra |
+| tail current error, input CM 0.8 V and 1.0 V (own) | at most 5 % | 1.66 | 3.50 | slow_hot, 1.0 V | extracted | thovra |
+| supply power at full gain | at most 12 mW at typical | 9.63 | 9.63 | typical | extracted | thovra |
+| supply power, largest over the 16 codes (own) | at most 17 mW at typical | 16.1 | 16.1 | typical, mute | extracted | thovra |
+| smallest gain step in the whole-circuit transient | at least 0.1 dB | 0.593 | 0.589 | slow_cold | extracted | thovra |
+| common-mode shift over the 16 codes | at most 25 mV | 3.4 | 4.8 | slow_cold | extracted | thovra |
+| model against transistors, full-gain noise | at most 1 dB | 0.007 | 0.023 | fast_hot | model and extracted | thovra |
 | gate-resistance term at full gain (own) | at most 0.2 nV/rtHz | 0.106 | 0.116 | slow_hot, fast_hot | model | thovra |
-| start-up, bias within 1 % after the supply ramp, a forced restart or a late input common mode (own) | at most 1.0 us | 0.85 | 1.07, missed | slow_cold | extracted | startup |
-| peak supply current at start-up (own) | at most 11 mA | 6.76 | 9.82 | fast_hot | extracted | startup |
-| saturation margin of every judged device at iref 40 uA and 60 uA (own) | at least 50 mV | 90.8 | 29.4, missed | slow_cold, 60 uA | extracted | iref |
-| code-step common-mode glitch (own) | at most 50 mV | 816 | 841, missed | slow_cold | extracted | thovra |
-| code-step differential glitch (own) | at most 3 mV | 11.2 | 14.7, missed | slow_cold | extracted | thovra |
-| noise at full gain, core configuration (core_noise) | at most 3.0 nV/rtHz | 1.48 | 1.87 | fast_hot | extracted | core |
+| start-up, bias within 1 % after the supply ramp, a forced restart or a late input common mode (own) | at most 1.0 us | 0.73 | 0.90 | slow_cold | extracted | thovra |
+| peak supply current at start-up (own) | at most 11 mA | 6.67 | 10.27 | fast_hot | extracted | thovra |
+| code-step common-mode glitch (own) | at most 50 mV | 275, missed | 471, missed | slow_cold | extracted | thovra |
+| code-step differential glitch (own) | at most 3 mV | 2.60 | 4.23, missed | slow_cold | extracted | thovra |
+| gain excursion through single-code steps, 10 MHz signal (own) | at most 0.5 dB | 2.04, missed | 2.50, missed | slow_cold | extracted | thovra |
+| noise at full gain, core configuration (core_noise) | at most 3.0 nV/rtHz | 1.48 | 1.86 | fast_hot | extracted | core |
 
-The runs "startup" and "iref" are the single-bench runs of the note "Bias start-up with a late input common mode, and the iref range", made after the bias block's revision. Four of the project's own rows are missed and stand in signoff/pending with their best figures. Every row of the specification is met at every corner.
+Every row of the specification is met at every corner. The project's rows that are missed stand in signoff/pending with their best figures.
 
-The model gives the same figures from block simulations (model bench, `signoff sim signoff/thovra.toml model` at the four corners): full-gain noise 1.12 nV/rtHz to 1.87 nV/rtHz, noise drop 16.74 dB at typical against 16.78 dB on the transistors, and a systematic step error of 0.093 dB to 0.124 dB against 0.102 dB to 0.135 dB.
+With the wiring's resistance put back (doc/rc_record.rst, on the two-row core with the first load, not rerun on this core) the lowest bandwidth at slow_hot is 379 MHz against 407 MHz capacitance only, and the systematic step error 0.133 dB against 0.102 dB at typical and 0.165 dB against 0.137 dB at slow_hot. ngspice cannot run .noise on the rc netlist, so no rc noise figure exists.
 
 ## Gain and noise by code
 
-Typical corner. The gain is from `make plots` (gain bench, extracted). The noise is the amplifier's own with a noiseless 50 ohm source, from `make model-sweep` (extracted, with the model beside it).
+This table, the curves and the integration figures below are from the first drawn core, with one pair of load sources; `make plots`, `make model-sweep` and `make records` were not rerun on the tracking-load core. Typical corner. The gain is from `make plots` (gain bench, extracted). The noise is the amplifier's own with a noiseless 50 ohm source, from `make model-sweep` (extracted, with the model beside it).
 
 | Code (segments on) | 1 | 2 | 4 | 8 | 15 |
 |---|---|---|---|---|---|
@@ -139,15 +141,15 @@ These figures have no row. Each comes from a bench that `make records` runs on t
 | supply rejection at 10 MHz, differential, input-referred, code 1 / 15 | 78 / 80 dB | 77.5 to 80.9 dB nominal; 47.9 / 65.5 dB worst of 30 samples | supply bench, four corners and 30 samples |
 | supply to output common mode, input-referred, code 1 / 15 | -2.2 / 21.3 dB | -6.0 to 25.3 dB | supply bench |
 | input common-mode range, full gain within 1 dB of its 0.9 V value | 0.62 V to 1.48 V | 0.69 V to 1.36 V at every corner | cmrange bench, four corners |
-| start-up, bias within 1 % after the supply ramp | 0.85 us | 0.66 us (fast_hot) to 1.07 us (slow_cold) | startup bench, after the bias block's revision |
-| area of the drawn core | 93,118 um2 | | core.area_um2, `signoff run signoff/core.toml` |
-| supply power at full gain | 9.76 mW | | power row of the sign-off |
+| start-up, bias within 1 % after the supply ramp | 0.73 us (tracking-load core) | 0.54 us (fast_hot) to 0.90 us (slow_cold) | startup row in .ci/run at commit 1b9ef68 |
+| area of the drawn core | 178,970 um2 (tracking-load core) | | core.area_um2, `signoff run signoff/core.toml` in .ci/run at commit 1b9ef68 |
+| supply power at full gain | 9.63 mW (tracking-load core) | 16.1 mW in mute | power rows of the sign-off in .ci/run at commit 1b9ef68 |
 
 - Compression is measured on the fundamental of a 10 MHz sine through the 50 ohm source, as differential peak-to-peak voltage at the pins.
 - The output offset comes mostly from the output stage and the load, because mute already carries 6 mV. Referred to the input, the code-15 sigma is about 0.7 mV.
 - Only vdd carries ripple in the supply bench. The output common mode follows vdd at about 0.97 V/V through the output stage's resistor loads, so the common-mode figure is small at code 1. The limiting amplifier must reject it.
 - The common-mode range beyond 0.8 V to 1.0 V is judged by gain only. The saturation margins are verified from 0.8 V to 1.0 V (signal_headroom row).
-- The bias, CMFB amplifier and output stage are not drawn, so the IP's area is the core's plus theirs. The supply current does not change with the code by design, because an off segment's tail current flows to vdd through its off cascodes. Power is measured at full gain only.
+- The bias, CMFB amplifier and output stage are not drawn, so the IP's area is the core's plus theirs. An off segment's tail current flows to vdd through its off cascodes and its load units' current to ground, so the supply current is largest in mute (16.1 mW at typical against 9.63 mW at full gain).
 
 ## Change from the bipolar form
 
