@@ -94,7 +94,7 @@ With the wiring's resistance put back (doc/rc_record.rst, on the two-row core wi
 
 ## Gain and noise by code
 
-This table, the curves and the integration figures below are from the first drawn core, with one pair of load sources; `make plots`, `make model-sweep` and `make records` were not rerun on the tracking-load core. Typical corner. The gain is from `make plots` (gain bench, extracted). The noise is the amplifier's own with a noiseless 50 ohm source, from `make model-sweep` (extracted, with the model beside it).
+This table, the first four curves and the integration figures below (except the rows marked tracking-load core, and the layout picture) are from the first drawn core, with one pair of load sources. `make plots`, `make model-sweep` and `make records` were not rerun on the tracking-load core. Typical corner. The gain is from `make plots` (gain bench, extracted). The noise is the amplifier's own with a noiseless 50 ohm source, from `make model-sweep` (extracted, with the model beside it).
 
 | Code (segments on) | 1 | 2 | 4 | 8 | 15 |
 |---|---|---|---|---|---|
