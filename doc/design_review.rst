@@ -269,7 +269,9 @@ worked through while choosing what each check must catch.
        width) leaves every row on the extracted core unchanged.
      - The model is built from the block schematics and compared with the extracted
        circuit at every corner.
-     - Fault segment_tail_ratio, caught by model_agreement (3.4 dB to 3.9 dB).
+     - Fault segment_tail_ratio, caught by model_agreement (3.4 dB to 3.9 dB) on Magic's
+       netlist. On the merged netlist signoff refuses the patched run before any bench, so
+       it stands in signoff/pending (doc/merged_netlist.rst).
    * - The full-gain noise row does not see gross slips in the output stage: load
        resistors from the 0.35 um cell (3.3 kohm) give 2.04 to 2.66 nV/rtHz (extracted
        core, four corners), and an nfet_01v8 output pair at 0.15 um gives 2.98 nV/rtHz at

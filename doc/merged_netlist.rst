@@ -77,3 +77,13 @@ On the same machine with two cores each, the 30 mismatch samples of the steps be
 101 s on the merged netlist against 1,194 s on Magic's. The whole-circuit transient of the
 function bench at typical took 53 s against 180 s (same figures, 0.5906 dB and 9.268 mV), and
 one noise run at typical 32 s against 54 s, the extraction included.
+
+Planted fault
+-------------
+
+The segment_tail_ratio fault enters the segment schematic's tail at half width while the
+drawn core keeps the full tail. On Magic's netlist the model bench catches it through
+model_agreement (3.68 dB at typical, ``signoff sim signoff/thovra.toml model --corner typical
+-D core_netlist=`` on the patched copy). On the merged netlist signoff refuses the run before
+any bench, because the netlist no longer matches the patched schematic (W = 120 um against
+240 um), and counts that as not caught. The fault stays in signoff/pending with that reason.
