@@ -50,7 +50,7 @@ The amplifier is non-inverting. A rising inp lowers xp and raises outp, so outp 
 
 ## Results
 
-Every figure below comes from `.ci/run` (the `make check` sign-off: `signoff run signoff/thovra.toml` and `signoff run signoff/core.toml`) on a clean clone of commit 1b9ef68. The core (transconductor and load) is simulated from its extracted layout, capacitance only, through the merged-finger copy of Magic's netlist (doc/merged_netlist.rst). The bias, CMFB amplifier and output stage are simulated from their schematics, which carry junction areas and wire-load estimates. The model rows come from the model bench of the same run: model_agreement compares the model, fitted to block simulations of the schematics, with the whole circuit on the extracted core, and the gate-resistance row is the model's alone, because the kit's transistor models carry no gate resistance.
+Every figure below comes from `.ci/run` (the `make check` sign-off: `signoff run signoff/thovra.toml` and `signoff run signoff/core.toml`) on a clean clone of commit 1b9ef68. A second `.ci/run` on a clean clone of commit a27d618, after the planted tail-ratio fault was listed in signoff/pending, gave the same figures, SIGNOFF PASS core, SIGNOFF OPEN thovra and CI: passed in 15 min 16 s. The core (transconductor and load) is simulated from its extracted layout, capacitance only, through the merged-finger copy of Magic's netlist (doc/merged_netlist.rst). The bias, CMFB amplifier and output stage are simulated from their schematics, which carry junction areas and wire-load estimates. The model rows come from the model bench of the same run: model_agreement compares the model, fitted to block simulations of the schematics, with the whole circuit on the extracted core, and the gate-resistance row is the model's alone, because the kit's transistor models carry no gate resistance.
 
 The transient benches (function, power, startup, glitch, step_gain) drive the inputs with 1 ns edges through 50 ohm per side. The small-signal benches (noise, gain, steps, cmloop) use an AC source through the same 50 ohm. Rows with an input common-mode range give the worst of 0.8 V, 0.9 V and 1.0 V, and the iref row the worst of 40 uA and 60 uA.
 
