@@ -383,6 +383,12 @@ from the runs named in the design notes and in the README's results table.
      - The sign-off simulates a merged-finger copy of Magic's netlist
        (doc/merged_netlist.rst).
      - The recorded comparison at typical; CI time in the README.
+   * - D9
+     - The datasheet's supply-rejection figures were the first drawn core's, under a lead
+       sentence that named the extracted core.
+     - moderate
+     - Withdrawn; each integration figure names the core it ran on.
+     - Datasheet, integration figures.
 
 Open after the second revision
 ------------------------------

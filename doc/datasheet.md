@@ -94,7 +94,7 @@ With the wiring's resistance put back (doc/rc_record.rst, on the two-row core wi
 
 ## Gain and noise by code
 
-This table, the first four curves and the integration figures below (except the rows marked tracking-load core, and the layout picture) are from the first drawn core, with one pair of load sources. `make plots`, `make model-sweep` and `make records` were not rerun on the tracking-load core. Typical corner. The gain is from `make plots` (gain bench, extracted). The noise is the amplifier's own with a noiseless 50 ohm source, from `make model-sweep` (extracted, with the model beside it).
+This table and the first four curves are from the first drawn core, with one pair of load sources. `make plots` and `make model-sweep` were not rerun on the tracking-load core. Typical corner. The gain is from `make plots` (gain bench, extracted). The noise is the amplifier's own with a noiseless 50 ohm source, from `make model-sweep` (extracted, with the model beside it).
 
 | Code (segments on) | 1 | 2 | 4 | 8 | 15 |
 |---|---|---|---|---|---|
@@ -129,21 +129,21 @@ The drawn core (`make plots-layout`):
 
 ## Integration figures
 
-These figures have no row. Each comes from a bench that `make records` runs on the sign-off netlists (extracted core), with the run folder under build/records.
+These figures have no row. The Run column names each figure's run and the core it ran on. The first drawn core's figures (one row of segments, one pair of load sources) come from benches that `make records` ran on its sign-off netlists (extracted core), with the run folder under build/records; `make records` was not rerun on the tracking-load core, which ships. The tracking-load core's figures come from the sign-off in .ci/run at commit 1b9ef68 (extracted core).
 
 | Figure | Typical | Range over the corners | Run |
 |---|---|---|---|
-| input 1 dB compression, code 1 | 165 mVpp | 145 (slow_cold) to 185 (slow_hot) | compression bench, four corners |
-| output at input compression, code 1 | 111 mVpp | 80 (fast_hot) to 154 (slow_cold) | compression bench |
-| input 1 dB compression, code 15 | 64 mVpp | 47 (slow_cold) to 83 (fast_hot) | compression bench |
-| output at input compression, code 15 | 643 mVpp | 541 (fast_hot) to 751 (slow_hot) | compression bench |
-| output offset, sigma over 30 samples, mute / code 1 / code 15 | 6.1 / 6.4 / 8.0 mV | largest sample 20.1 / 20.5 / 16.0 mV | offset bench, 30 samples at typical |
-| supply rejection at 10 MHz, differential, input-referred, code 1 / 15 | 78 / 80 dB | 77.5 to 80.9 dB nominal; 47.9 / 65.5 dB worst of 30 samples | supply bench, four corners and 30 samples |
-| supply to output common mode, input-referred, code 1 / 15 | -2.2 / 21.3 dB | -6.0 to 25.3 dB | supply bench |
-| input common-mode range, full gain within 1 dB of its 0.9 V value | 0.62 V to 1.48 V | 0.69 V to 1.36 V at every corner | cmrange bench, four corners |
-| start-up, bias within 1 % after the supply ramp | 0.73 us (tracking-load core) | 0.54 us (fast_hot) to 0.90 us (slow_cold) | startup row in .ci/run at commit 1b9ef68 |
-| area of the drawn core | 178,970 um2 (tracking-load core) | | core.area_um2, `signoff run signoff/core.toml` in .ci/run at commit 1b9ef68 |
-| supply power at full gain | 9.63 mW (tracking-load core) | 16.1 mW in mute | power rows of the sign-off in .ci/run at commit 1b9ef68 |
+| input 1 dB compression, code 1 | 165 mVpp | 145 (slow_cold) to 185 (slow_hot) | compression bench, four corners, first drawn core |
+| output at input compression, code 1 | 111 mVpp | 80 (fast_hot) to 154 (slow_cold) | compression bench, first drawn core |
+| input 1 dB compression, code 15 | 64 mVpp | 47 (slow_cold) to 83 (fast_hot) | compression bench, first drawn core |
+| output at input compression, code 15 | 643 mVpp | 541 (fast_hot) to 751 (slow_hot) | compression bench, first drawn core |
+| output offset, sigma over 30 samples, mute / code 1 / code 15 | 6.1 / 6.4 / 8.0 mV | largest sample 20.1 / 20.5 / 16.0 mV | offset bench, 30 samples at typical, first drawn core |
+| supply rejection at 10 MHz, differential, input-referred, code 1 / 15 | not recorded on the tracking-load core | lower than the first drawn core's, so that core's 78 / 80 dB does not apply | supply bench not rerun on the tracking-load core |
+| supply to output common mode, input-referred, code 1 / 15 | -2.2 / 21.3 dB | -6.0 to 25.3 dB | supply bench, first drawn core |
+| input common-mode range, full gain within 1 dB of its 0.9 V value | 0.62 V to 1.48 V | 0.69 V to 1.36 V at every corner | cmrange bench, four corners, first drawn core |
+| start-up, bias within 1 % after the supply ramp | 0.73 us | 0.54 us (fast_hot) to 0.90 us (slow_cold) | startup row, tracking-load core |
+| area of the drawn core | 178,970 um2 | | core.area_um2 of `signoff run signoff/core.toml`, tracking-load core |
+| supply power at full gain | 9.63 mW | 16.1 mW in mute | power rows of the sign-off, tracking-load core |
 
 - Compression is measured on the fundamental of a 10 MHz sine through the 50 ohm source, as differential peak-to-peak voltage at the pins.
 - The output offset comes mostly from the output stage and the load, because mute already carries 6 mV. Referred to the input, the code-15 sigma is about 0.7 mV.
